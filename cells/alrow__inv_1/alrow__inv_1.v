@@ -1,0 +1,20 @@
+// alrow__inv_1: Y = !A
+`timescale 1ns / 1ps
+`default_nettype none
+
+module alrow__inv_1 (
+`ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND,
+    inout wire VPB,
+    inout wire VNB,
+`endif
+    input  wire A,
+    output wire Y
+);
+
+  not (Y, A);
+
+endmodule
+
+`default_nettype wire

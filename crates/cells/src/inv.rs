@@ -1,0 +1,146 @@
+use crate::builders::{bounds, licon_column, signal_pin};
+use crate::template::{body_pins, frame, implants};
+use crate::CellError;
+use geometry::{Cell, CellClass, Direction, Point, Rect};
+use sky130::layers::*;
+use sky130::{Device, KitRules, Template};
+
+/// Device sizes of an inverter in nm, as chosen in the datasheet.
+#[derive(Debug, Clone, Copy)]
+pub struct Sizing {
+    pub n_width: i64,
+    pub n_length: i64,
+    pub p_width: i64,
+    pub p_length: i64,
+}
+
+/// alrow__inv_1: from the schematic sizing study in the datasheet.
+pub const INV_1: Sizing = Sizing {
+    n_width: 420,
+    n_length: 500,
+    p_width: 1000,
+    p_length: 150,
+};
+
+/// One nfet under one pfet with their gates joined by a poly contact that
+/// sits on the track just below the well edge. The gates are right-aligned,
+/// so the two drains share one li1 column for Y, and the sources run to the
+/// rails on li1 with their licon enclosure taken sideways.
+pub fn inverter(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Result<Cell, CellError> {
+    let fits = |ok: bool, what: &str| {
+        if ok {
+            Ok(())
+        } else {
+            Err(CellError::DoesNotFit {
+                cell: name.into(),
+                what: what.into(),
+            })
+        }
+    };
+    fits(size.n_width >= Device::NfetLvt.min_width(), "nfet narrower than its model")?;
+    fits(size.p_width >= Device::Pfet.min_width(), "pfet narrower than its model")?;
+    fits(size.n_length >= Device::NfetLvt.min_length(), "nfet shorter than poly.1a")?;
+    fits(size.p_length >= Device::Pfet.min_length(), "pfet shorter than poly.1a")?;
+
+    // input contact on the last track below the well edge
+    let track = (t.well_edge - t.track_offset) / t.track_pitch;
+    let y_in = t.track_y(track);
+    let half = kit.licon_size / 2;
+    let a_li_y0 = y_in - half - kit.li_encl_licon_one;
+    let a_li_y1 = y_in + half + kit.li_encl_licon_one;
+
+    // bands: the source li1 strips keep li.3 from the input pin
+    let n_top = (t.ndiff_top(kit))
+        .min(y_in - half - kit.polylicon_space_diff)
+        .min(a_li_y0 - kit.li_space + kit.diff_encl_licon);
+    let n_bottom = n_top - size.n_width;
+    let p_bottom = (t.pdiff_bottom(kit))
+        .max(y_in + half + kit.polylicon_space_pdiff)
+        .max(a_li_y1 + kit.li_space - kit.diff_encl_licon);
+    let p_top = p_bottom + size.p_width;
+    fits(n_bottom >= t.diff_bottom(kit), "nfet too wide for its band")?;
+    fits(p_top <= t.diff_top(kit), "pfet too wide for its band")?;
+    fits(t.well_edge >= n_top + kit.lvtn_encl_gate, "lvtn does not cover the nfet")?;
+    fits(p_bottom - t.well_edge >= kit.lvtn_space_gate, "lvtn too near the pfet")?;
+
+    // columns from the left edge
+    let n_source_x0 = t.diff_keepout + kit.diff_encl_licon_one;
+    let n_gate_x0 = n_source_x0 + kit.licon_size + kit.licon_space_gate;
+    let gate_x1 = n_gate_x0 + size.n_length;
+    let p_gate_x0 = gate_x1 - size.p_length;
+    let p_source_x0 = p_gate_x0 - kit.licon_space_gate - kit.licon_size;
+    let drain_x0 = gate_x1 + kit.licon_space_gate;
+    let drain_x1 = drain_x0 + kit.licon_size;
+    let diff_x1 = drain_x1 + kit.diff_encl_licon_one;
+    fits(p_source_x0 >= t.diff_keepout + kit.diff_encl_licon_one, "pfet longer than the nfet")?;
+
+    // output column: the first li1 column whose mcon sits on the drain strip
+    let y_column = (0..)
+        .map(|j| t.column_x(j))
+        .find(|x| x - half >= drain_x0)
+        .expect("columns grow");
+    let y_li_x1 = y_column + half;
+    let sites = ((diff_x1 + t.diff_keepout).max(y_li_x1 + t.li_keepout) + t.site_width - 1) / t.site_width;
+    let mut cell = frame(name, CellClass::Core, sites, kit, t);
+    implants(&mut cell, t);
+
+    // input column: the last one that keeps li.3 from the output strip
+    let a_column = (0..sites)
+        .map(|j| t.column_x(j))
+        .filter(|x| x + half + kit.li_space <= drain_x0)
+        .last()
+        .ok_or_else(|| CellError::DoesNotFit {
+            cell: name.into(),
+            what: "no column for the input".into(),
+        })?;
+
+    // diffusion
+    cell.add(DIFF, Rect::new(t.diff_keepout, n_bottom, diff_x1, n_top));
+    cell.add(DIFF, Rect::new(p_source_x0 - kit.diff_encl_licon_one, p_bottom, diff_x1, p_top));
+
+    // gates and the input contact
+    let pad_x0 = a_column - half - kit.poly_encl_licon;
+    let pad_x1 = a_column + half + kit.poly_encl_licon;
+    let pad_y0 = y_in - half - kit.poly_encl_licon_one;
+    let pad_y1 = y_in + half + kit.poly_encl_licon_one;
+    fits(pad_x1 > n_gate_x0 && pad_x0 < gate_x1, "input contact misses the gate")?;
+    cell.add(POLY, Rect::new(n_gate_x0, n_bottom - kit.poly_endcap, gate_x1, pad_y1));
+    cell.add(POLY, Rect::new(pad_x0, pad_y0, pad_x1, pad_y1));
+    cell.add(POLY, Rect::new(p_gate_x0, pad_y0, gate_x1, p_top + kit.poly_endcap));
+    let in_contact = Rect::centred(Point::new(a_column, y_in), kit.licon_size, kit.licon_size);
+    cell.add(LICON, in_contact);
+    let npc = in_contact.grow(kit.npc_encl_polylicon, kit.npc_encl_polylicon);
+    fits(npc.width() >= kit.npc_width, "npc narrower than npc.1")?;
+    cell.add(NPC, npc);
+
+    // sources to the rails
+    let n_sources = licon_column(kit, n_source_x0, n_bottom, n_top, kit.diff_encl_licon);
+    let p_sources = licon_column(kit, p_source_x0, p_bottom, p_top, kit.diff_encl_licon);
+    let n_drains = licon_column(kit, drain_x0, n_bottom, n_top, kit.diff_encl_licon);
+    let p_drains = licon_column(kit, drain_x0, p_bottom, p_top, kit.diff_encl_licon);
+    for contacts in [&n_sources, &p_sources, &n_drains, &p_drains] {
+        fits(!contacts.is_empty(), "no room for a diffusion contact")?;
+        for c in contacts.iter() {
+            cell.add(LICON, *c);
+        }
+    }
+    let n_strip = bounds(&n_sources).grow(kit.li_encl_licon_one, 0);
+    cell.add(LI1, Rect::new(n_strip.x0, -t.rail_li_half, n_strip.x1, n_strip.y1));
+    let p_strip = bounds(&p_sources).grow(kit.li_encl_licon_one, 0);
+    cell.add(LI1, Rect::new(p_strip.x0, p_strip.y0, p_strip.x1, t.height + t.rail_li_half));
+
+    // pins
+    let a_rect = Rect::new(a_column - half, a_li_y0, a_column + half, a_li_y1);
+    fits(a_rect.area() >= kit.li_area, "input pin under li.6")?;
+    signal_pin(&mut cell, "A", Direction::Input, a_rect, Point::new(a_column, y_in));
+    let drains = bounds(&n_drains).union(&bounds(&p_drains));
+    let y_rect = Rect::new(
+        drain_x0,
+        drains.y0 - kit.li_encl_licon_one,
+        y_li_x1,
+        drains.y1 + kit.li_encl_licon_one,
+    );
+    signal_pin(&mut cell, "Y", Direction::Output, y_rect, Point::new(y_column, y_in));
+    body_pins(&mut cell, t);
+    Ok(cell)
+}

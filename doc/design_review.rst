@@ -1,0 +1,274 @@
+Design review
+=============
+
+This page is our record of the design review of the plan. Every finding has
+one row with its severity, the fix the plan took, and the test or run that
+covers it, and where that test does not exist yet the row says so and names
+the issue that brings it.
+
+Findings R1 to R16
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 29 22
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Capturing 0 from Q = 1 is a race. N1 and N2 both start high and
+       discharge through M16 and M17 into the shared foot M18, and because
+       N2 carries six gates against two on N1, equal devices let N1 fall
+       first and the flop keeps the 1.
+     - high
+     - M17 and M18 are made strong (wide, L = 0.35 to 0.5 um) and M16 weak
+       with a gate several microns long, with a stated margin over the
+       capacitance ratio and 3 sigma of the pair. Both transitions at the
+       fastest CK slew are yield events.
+     - None yet. The flop study and sizing come with issue 5 and the yield
+       events with issue 8.
+   * - R2
+     - DB is a ratioed node. When D rises while Q = 0, M15 must pull DB down
+       against M19 and M12 in series, and at fs -40 C the pfets are about
+       five times stronger per micron, so an M15 of equal width loses.
+     - high
+     - M15 is sized against the M19 and M12 stack and shown at fs -40 C.
+       Case 3 of the second review extends this to fs 85 C.
+     - None yet. Issue 5 (flop study and sizing).
+   * - R3
+     - The 0.1 block had no filler. A gap of one or two sites between placed
+       cells breaks the nwell (nwell.2a asks 1.27 um), and DRC of the routed
+       block fails.
+     - high
+     - alrow__fill_1 and alrow__fill_2 move into release 0.1, and
+       filler_placement runs before routing.
+     - The fill cells and their drawn checks (drc, abutment, lvs, pex, lef,
+       original) are being built in issue 2 and do not pass yet.
+       filler_placement and DRC of the routed block come with issue 7.
+   * - R4
+     - Thirty samples cannot show 99% yield. A clean 30-sample row bounds
+       the failure rate only below 9.5% at 95% confidence, and a cell at
+       exactly 99% fails such a row one time in four.
+     - high
+     - CI keeps a 20-sample smoke row on the continuous margin (log10 of
+       allowed over actual settling time), passing when the mean less
+       3 sigma is at least 0. ``make mc`` runs 300 or more samples of each
+       cell as copies in one deck, allows no failure and prints the seed of
+       every failing sample.
+     - None yet. Both come with issue 8, the smoke row in the yield bench
+       and the long run in ``make mc``.
+   * - R5
+     - Characterisation took hours. Every ngspice process spends 6 to 8 s
+       loading the combined models, and one process per table point meant
+       4,698 processes at 0.2 (4.6 h on two cores).
+     - high
+     - One process per cell and corner, with alter loops over slew and load
+       and each bisection started from its neighbour. This brings the
+       library at three corners to about 15 min.
+     - None yet. ``alrow char`` comes with issue 3, and its measured time
+       goes into the CI budget page.
+   * - R6
+     - The yield rows alone filled the sign-off budget. Each sample was its
+       own process, and 12 cells at 30 samples took 21 min on two cores.
+     - high
+     - One yield bench holds every cell, so a sample is one process, and CI
+       runs 20 samples (about 2.5 min).
+     - None yet. Issue 8 (the yield bench).
+   * - R7
+     - Skew corners failed logic with the default step. At sf -40 C an inv_1
+       output needs about 7 us to settle against the 6 ns default, and
+       ss -40 C is not the slowest corner for rising edges.
+     - high
+     - sf and fs at -40 C are sign-off corners, and the logic vectors take
+       step_ns from the slowest skew edge. The sizing study reports skew
+       delays against ss. The rule that an arc more than 20% slower than at
+       ss is resized or pending is under study (case 2 below).
+     - The inv_1 sizing study (issue 2) reports sf and fs delays against ss
+       and is being built now. The logic check at five corners with the
+       skew step comes with issue 3. Neither runs yet.
+   * - R8
+     - The retention bench tested only the driven state. With Q = 0, CK low
+       and D = 0, N2 is undriven and can rest near VPWR, so the next rising
+       edge can pulse Q, and whether keeper_removed is caught depends on the
+       leakage balance at the chosen corner.
+     - high
+     - Hold in both states at ff, sf and fs at 85 C, end with a rising edge
+       at D = 0 and watch Q throughout (rows q1_hold_min_v, q1_edge_max_v
+       and q0_max_v). The supply current during the hold is bounded.
+     - None yet. Issue 9 (retention bench).
+   * - R9
+     - Setup and hold bisection could settle on a capture that reverts. A
+       late capture can take N3 through mid-rail before N2 decides, and a
+       50% crossing then scores a capture that later flips back.
+     - medium
+     - A run passes only when Q crosses within 1.1 times the nominal CK to Q
+       delay and Q, N2 and N3 are within 10% of their rails at the end of
+       CK high. A coarse scan comes first, and a job whose pass and fail are
+       not monotone fails.
+     - None yet. Issue 6 (sequential characterisation of dfxtp_1).
+   * - R10
+     - The build rewrote committed views. ``alrow char`` wrote the committed
+       Liberty and specify lines, so a stale commit passed CI on fresh
+       figures while users kept the stale files.
+     - medium
+     - ``alrow char`` writes only build/lib and build/verilog, signoff reads
+       the committed files, and ``[[rebuilt]]`` compares each with its build
+       copy.
+     - None yet. Issue 3.
+   * - R11
+     - signoff could not see a guarded specify block. The model is read
+       without defines, so a specify block inside USE_POWER_PINS disappears
+       and every arc reports no Verilog delay.
+     - medium
+     - Only the power ports sit under the guard.
+     - None yet. Issue 3 brings the specify lines and the signoff liberty
+       check that reads them.
+   * - R12
+     - Fault builds re-characterised the library. Every fault patches
+       generator code or a schematic, and the only redraw target also
+       characterised, at about 20 min for each of the four faults.
+     - medium
+     - ``make views`` (cargo build, draw, extract) is the build of every
+       fault.
+     - None yet. The first ``[[fault]]`` entries come with the three flop
+       faults in issue 9.
+   * - R13
+     - The CI budget broke at 0.3. The 0.2 table already summed to 56 of
+       60 min without cargo test or the read-back, and tgff_1 pushed it
+       past 60.
+     - medium
+     - The budget is set at the 0.3 cell count with every step of
+       ``make test``, each step's measured time is recorded on the CI budget
+       page, and 10% slack is kept.
+     - None yet. The CI budget page starts with issue 3.
+   * - R14
+     - The sizing lever was backwards for the nfet. At 0.5 V a longer gate
+       makes the lvt nfet stronger up to about 1 um (W = 0.42 um at
+       ss -40 C gives 0.54 nA at L = 0.15 um and 27.9 nA at L = 0.5 um), so
+       the first cure for R1 failed the 0-capture at all five corners, while
+       the pfet is nearly off at L = 0.5 um or more.
+     - high
+     - Strong nfets use L = 0.35 to 0.5 um, a weak nfet uses a gate several
+       microns long, and pfets stay at L = 0.15 um. The current tables are
+       in the plan, section Devices and sizing.
+     - The inv_1 sizing study (issue 2) sweeps W and L at the five corners
+       and is being built now. The flop sizing comes with issue 5. Neither
+       runs yet.
+   * - R15
+     - ff 85 C alone cannot show that the N2 keeper is needed. With M2
+       removed the stored 1 survived 1 ms at ff 85 C, held up by pfet
+       off-current, but dropped after 46 us at sf 85 C.
+     - high
+     - The retention rows hold at ff, sf and fs at 85 C, and the
+       keeper_removed fault must fail at least one of them.
+     - None yet. Issue 9 (retention bench and the flop faults).
+   * - R16
+     - Bench drivers and periods could fail a good flop. At fs -40 C with a
+       200 us period, 5 of 50 copies failed because their CK driver, an nfet
+       at L = 0.15 um, had not pulled CK low in time.
+     - medium
+     - Benches drive through our own sized cells, and each corner's vector
+       length follows that corner's slowest edge.
+     - None yet. Issue 9 brings the drivers through our own cells.
+
+No row above has a test that runs today. Issue 2 is building the first
+three pieces: the fill cells with their drawn checks (R3) and the inv_1
+sizing study with its datasheet entry (R7, R14). Every other row waits for
+the issue named in it.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan raised five more cases. None of them has been
+simulated in this project yet, and the parts they concern are mostly not
+built. The fix column gives the fix we intend to make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 21 12
+
+   * - case
+     - finding and failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 1
+     - A D pulse inside CK low can pulse Q. From Q = 0, D rising and falling
+       before the edge leaves N2 floating high (M1, M2 and M20 all off), and
+       at the edge only the weak M3 restores N3 once M17 and M18 have
+       discharged N2, so at -40 C Q can pulse for microseconds. The
+       retention row (D = 0, 85 C only) and the yield figure (final
+       settling) both miss it.
+     - high
+     - Run this sequence (Q = 0, D up and down within CK low, then a fast
+       CK edge) at all five corners and with mismatch, limit peak Q to
+       0.05 V, and size M4, M5 and M17 for it.
+     - None yet. The rule is carried into the flop study (issue 5) and the
+       retention and yield benches (issues 9 and 8).
+     - not built yet
+   * - 2
+     - ss is not the slowest corner. Pfets stay at L = 0.15 um and give
+       0.41 nA/um at ss but 0.20 nA/um at sf (-40 C), so every pfet-driven
+       rising edge is about twice as slow at sf whatever its width, and
+       falling edges behave alike at fs (17.9 nA against 8.4 nA for a
+       0.42/0.35 nfet). No resizing can meet the 20% rule, so its pending
+       rows would block every release, and a highest clock taken from ss
+       Liberty is too high.
+     - high
+     - Replace the 20% rule with the measured sf and fs delay ratio of each
+       arc, setup and hold included, apply the ratios in the block's
+       timing, and state the highest clock from the slowest of ss, sf
+       and fs.
+     - The inv_1 sizing study (issue 2, being built now) measures the sf and
+       fs ratio of each arc. The skew-corner Liberty and the block timing at
+       the slowest corner are not built yet. The block timing comes with the
+       routed counter (issue 7).
+     - open, under study
+   * - 3
+     - M15 must also win when hot. Capturing 1 from Q = 0 needs M15 to pull
+       DB down against M19 and M12, and the n/p ratio falls with heat (at ss
+       from 7.1 at -40 C to 0.6 at 100 C, and already 0.2 at fs -40 C), so
+       an M15 that just wins at fs -40 C can lose at fs 85 C and the flop
+       never captures the 1. The logic check and Monte Carlo visit the skew
+       corners only at -40 C, and the retention bench visits fs 85 C without
+       mismatch and with D = 0.
+     - high
+     - Size M15 at fs 85 C as well as fs -40 C, with mismatch, and add
+       capture of 1 from Q = 0 at fs 85 C to the flop study and its benches
+       before layout.
+     - None yet. Issue 5 (flop study and sizing).
+     - not built yet
+   * - 4
+     - Timing ignores mismatch between clock buffers. From 0.2 the clock
+       tree uses buf_2, and at ss -40 C a 1 um pfet has a sigma of 15 mV
+       against 28 mV per e-fold, so a 2 sigma slow pfet makes one buffer's
+       rising edge about three times later than its sibling's. That skew of
+       twice the nominal delay exceeds the flop's CK to Q and breaks hold on
+       a direct flop-to-flop path, while OpenSTA on nominal Liberty sees
+       equal buffers.
+     - high
+     - Take early and late delay spreads for every cell from the Monte Carlo
+       runs, apply them as derates on clock and data paths in OpenSTA, and
+       repair hold with them at every corner.
+     - None yet. The spreads come from the Monte Carlo runs of issue 8, and
+       the derates and hold repair with clock tree synthesis in release 0.2,
+       which has no open issue yet.
+     - not built yet
+   * - 5
+     - Reset and set are never judged. A flop's yield events are capture and
+       hold only, so a dfrtp_1 sample at ss -40 C whose keeper beats the
+       reset device keeps Q = 1 after RESET_B falls and still passes. Timing
+       has no recovery, removal or minimum pulse width for RESET_B and
+       SET_B.
+     - high
+     - Add assertion and release of RESET_B and SET_B, in both CK phases and
+       against the opposite stored state, to the yield events, and
+       characterise their delay to Q, recovery, removal and minimum pulse
+       width.
+     - None yet. dfrtp_1 and dfstp_1 come in release 0.2, which has no open
+       issue yet.
+     - not built yet
