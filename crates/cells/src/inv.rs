@@ -144,3 +144,40 @@ pub fn inverter(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Resul
     body_pins(&mut cell, t);
     Ok(cell)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use sky130::{ALROW12, SKY130};
+
+    fn with(change: impl Fn(&mut Sizing)) -> Result<Cell, CellError> {
+        let mut s = INV_1;
+        change(&mut s);
+        inverter("alrow__inv_test", s, &SKY130, &ALROW12)
+    }
+
+    #[test]
+    fn widest_devices_that_fit_their_bands() {
+        // nfet band: 235 to 1575 nm, pfet band: 2190 to 3845 nm
+        assert!(with(|s| s.n_width = 1340).is_ok());
+        assert!(with(|s| s.n_width = 1345).is_err());
+        assert!(with(|s| s.p_width = 1655).is_ok());
+        assert!(with(|s| s.p_width = 1660).is_err());
+    }
+
+    #[test]
+    fn devices_below_their_models_fail() {
+        assert!(with(|s| s.n_width = 415).is_err());
+        assert!(with(|s| s.p_width = 415).is_err());
+        assert!(with(|s| s.n_length = 145).is_err());
+    }
+
+    #[test]
+    fn longer_nfet_grows_the_cell_by_whole_sites() {
+        let base = with(|_| {}).unwrap();
+        assert_eq!(base.width, 3 * ALROW12.site_width);
+        let long = with(|s| s.n_length = 1000).unwrap();
+        assert_eq!(long.width % ALROW12.site_width, 0);
+        assert!(long.width > base.width);
+    }
+}

@@ -29,7 +29,7 @@ pub const NAMES: [&str; 4] = ["alrow__inv_1", "alrow__tap_1", "alrow__fill_1", "
 pub fn draw(name: &str, kit: &KitRules, t: &Template) -> Result<Cell, CellError> {
     let cell = match name {
         "alrow__inv_1" => inv::inverter(name, inv::INV_1, kit, t)?,
-        "alrow__tap_1" => tap::tap(name, kit, t),
+        "alrow__tap_1" => tap::tap(name, kit, t)?,
         "alrow__fill_1" => fill::fill(name, 1, kit, t),
         "alrow__fill_2" => fill::fill(name, 2, kit, t),
         _ => return Err(CellError::Unknown(name.into())),

@@ -189,3 +189,81 @@ impl Cell {
         Ok(())
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const M1: Layer = Layer {
+        name: "met1",
+        drawing: Some((68, 20)),
+        pin: Some((68, 16)),
+        label: Some((68, 5)),
+        lef: Some("met1"),
+        routing: true,
+    };
+
+    fn cell_with(rect: Rect) -> Cell {
+        let mut c = Cell::new("gridcase", CellClass::Core, "alrow12", 460, 4080);
+        c.add(M1, rect);
+        c
+    }
+
+    #[test]
+    fn on_grid_passes() {
+        assert_eq!(cell_with(Rect::new(0, -240, 460, 240)).check_grid(5), Ok(()));
+    }
+
+    #[test]
+    fn one_nanometre_off_names_cell_and_layer() {
+        for r in [
+            Rect::new(1, -240, 460, 240),
+            Rect::new(0, -239, 460, 240),
+            Rect::new(0, -240, 461, 240),
+            Rect::new(0, -240, 460, 244),
+        ] {
+            let e = cell_with(r).check_grid(5).unwrap_err();
+            let text = e.to_string();
+            assert!(text.contains("gridcase") && text.contains("met1"), "{text}");
+        }
+    }
+
+    #[test]
+    fn off_grid_size_fails() {
+        let c = Cell::new("gridcase", CellClass::Core, "alrow12", 462, 4080);
+        assert!(c.check_grid(5).is_err());
+    }
+
+    #[test]
+    fn off_grid_label_fails() {
+        let mut c = cell_with(Rect::new(0, -240, 460, 240));
+        c.pins.push(Pin {
+            name: "VGND".into(),
+            direction: Direction::Inout,
+            usage: PinUse::Ground,
+            abutment: true,
+            layer: M1,
+            rects: vec![Rect::new(0, -240, 460, 240)],
+            label_at: Point::new(232, 0),
+        });
+        let text = c.check_grid(5).unwrap_err().to_string();
+        assert!(text.contains("label VGND"), "{text}");
+    }
+
+    #[test]
+    fn empty_shape_fails() {
+        assert!(cell_with(Rect::new(0, 0, 0, 240)).check_shapes().is_err());
+    }
+
+    #[test]
+    fn transformed_shapes_land_where_expected() {
+        let mut c = Cell::new("array", CellClass::Core, "alrow12", 920, 4080);
+        let unit = [Shape {
+            layer: M1,
+            rect: Rect::new(10, 20, 40, 60),
+        }];
+        c.add_all(&unit, &crate::Transform::shift(460, 0));
+        c.add_all(&unit, &crate::Transform::new(crate::Orient::MY, Point::new(920, 0)));
+        assert_eq!(c.on("met1"), vec![Rect::new(470, 20, 500, 60), Rect::new(880, 20, 910, 60)]);
+    }
+}

@@ -145,3 +145,25 @@ pub fn to_bytes(cell: &Cell) -> Vec<u8> {
 pub fn write<W: Write>(cell: &Cell, mut w: W) -> io::Result<()> {
     w.write_all(&to_bytes(cell))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn real8_known_values() {
+        // 1e-3 and 1e-9 as every GDS writer stores them
+        assert_eq!(real8(1e-3), [0x3e, 0x41, 0x89, 0x37, 0x4b, 0xc6, 0xa7, 0xf0]);
+        assert_eq!(real8(1e-9), [0x39, 0x44, 0xb8, 0x2f, 0xa0, 0x9b, 0x5a, 0x54]);
+        assert_eq!(real8(1.0), [0x41, 0x10, 0, 0, 0, 0, 0, 0]);
+        assert_eq!(real8(-2.0), [0xc1, 0x20, 0, 0, 0, 0, 0, 0]);
+        assert_eq!(real8(0.0), [0; 8]);
+    }
+
+    #[test]
+    fn strings_are_padded_to_even_length() {
+        let mut out = Vec::new();
+        string(&mut out, STRNAME, "abc");
+        assert_eq!(out, vec![0, 8, 0x06, 0x06, b'a', b'b', b'c', 0]);
+    }
+}

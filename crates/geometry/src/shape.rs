@@ -203,3 +203,73 @@ impl Transform {
         Transform::new(orient, origin)
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn rect_is_normalised() {
+        assert_eq!(Rect::new(10, 20, 0, 5), Rect::new(0, 5, 10, 20));
+        assert_eq!(Rect::centred(Point::new(230, 0), 170, 170), Rect::new(145, -85, 315, 85));
+    }
+
+    #[test]
+    fn orientations_move_a_rect() {
+        let r = Rect::new(10, 20, 30, 60);
+        let at = |o| Transform::new(o, Point::new(0, 0)).rect(&r);
+        assert_eq!(at(Orient::R0), r);
+        assert_eq!(at(Orient::R90), Rect::new(-60, 10, -20, 30));
+        assert_eq!(at(Orient::R180), Rect::new(-30, -60, -10, -20));
+        assert_eq!(at(Orient::R270), Rect::new(20, -30, 60, -10));
+        assert_eq!(at(Orient::MX), Rect::new(10, -60, 30, -20));
+        assert_eq!(at(Orient::MY), Rect::new(-30, 20, -10, 60));
+        assert_eq!(at(Orient::MXR90), Rect::new(20, 10, 60, 30));
+        assert_eq!(at(Orient::MYR90), Rect::new(-60, -30, -20, -10));
+    }
+
+    #[test]
+    fn flipped_row_places_cell_below_its_top() {
+        // DEF FS at the origin of a row of height 4080: mirror, then shift up
+        let t = Transform::new(Orient::MX, Point::new(0, 4080));
+        assert_eq!(t.rect(&Rect::new(0, -240, 460, 240)), Rect::new(0, 3840, 460, 4320));
+    }
+
+    #[test]
+    fn composition_matches_applying_in_turn() {
+        let all = [
+            Orient::R0,
+            Orient::R90,
+            Orient::R180,
+            Orient::R270,
+            Orient::MX,
+            Orient::MY,
+            Orient::MXR90,
+            Orient::MYR90,
+        ];
+        let r = Rect::new(5, 15, 45, 25);
+        for a in all {
+            for b in all {
+                let first = Transform::new(a, Point::new(100, -20));
+                let second = Transform::new(b, Point::new(-35, 70));
+                assert_eq!(first.then(&second).rect(&r), second.rect(&first.rect(&r)), "{a:?} then {b:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn micrometre_text_is_exact() {
+        assert_eq!(um(4080), "4.080");
+        assert_eq!(um(-85), "-0.085");
+        assert_eq!(um(0), "0.000");
+        assert_eq!(um(-1_005), "-1.005");
+    }
+
+    #[test]
+    fn gap_between_rects() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert_eq!(a.gap_squared(&Rect::new(130, 0, 200, 100)), 900);
+        assert_eq!(a.gap_squared(&Rect::new(130, 140, 200, 200)), 900 + 1600);
+        assert_eq!(a.gap_squared(&Rect::new(100, 0, 200, 100)), 0);
+    }
+}

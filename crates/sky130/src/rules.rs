@@ -319,13 +319,12 @@ impl Template {
             })
         };
 
+        // An off-grid value is left to the cells' own grid check, which names
+        // the cell and layer it lands on.
         for name in Self::NAMES {
             let value = self.get(name).expect("listed name");
-            if value.rem_euclid(kit.grid) != 0 {
-                return broken(name, value, "manufacturing grid", format!("not a multiple of {} nm", kit.grid));
-            }
             if value <= 0 {
-                return broken(name, value, "manufacturing grid", "must be positive".into());
+                return broken(name, value, "template", "must be positive".into());
             }
         }
 
@@ -478,8 +477,9 @@ mod tests {
     }
 
     #[test]
-    fn off_grid_value_names_the_grid() {
-        assert_eq!(rule_of(&with("well_edge=1952")), Some("manufacturing grid"));
+    fn non_positive_value_fails() {
+        assert_eq!(rule_of(&with("met1_keepout=0")), Some("template"));
+        assert_eq!(rule_of(&with("met1_keepout=-70")), Some("template"));
     }
 
     #[test]
