@@ -1,0 +1,44 @@
+# alrow
+
+alrow is a near-threshold standard-cell library for the SKY130 process, built to run from a 0.5 V harvested supply in a wake-up timer and sensor front end. Every cell is drawn by the project's own Rust geometry core, which writes GDS and LEF directly, and the library is judged by the `signoff` command.
+
+## Design
+
+| item | value |
+|---|---|
+| supply | VPWR = 0.5 V, VGND = 0 V |
+| devices | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
+| row | alrow12: 4.08 um high, 12 met1 tracks of 0.34 um |
+| site | SITE alrow12, CLASS CORE, SIZE 0.46 BY 4.08, SYMMETRY Y |
+| rails | met1, 0.48 um wide on each cell edge, over li1 stitched by mcon |
+| pins | li1, on a track crossing with room for an mcon |
+| wells | nwell, nsdm/psdm edge and top of the lvtn strip at y = 1.95 um in every cell |
+| corners | tt_025C_0v50, ss_n40C_0v50, ff_085C_0v50, and the skew corners sf_n40C_0v50 and fs_n40C_0v50 |
+
+Cells drawn so far:
+
+| cell | function | width (sites) | LEF class |
+|---|---|---|---|
+| alrow__inv_1 | Y = !A | 3 | CORE |
+| alrow__tap_1 | ntap on VPWR, ptap on VGND | 1 | CORE WELLTAP |
+| alrow__fill_1 | filler | 1 | CORE SPACER |
+| alrow__fill_2 | filler | 2 | CORE SPACER |
+
+Row cells have no taps of their own. OpenROAD's tapcell places alrow__tap_1 with `-distance 14.54`, which keeps every diffusion within the 15 um of the latch-up rules. The template is described in doc/template.rst, the cell sizing in doc/datasheet.rst and the project's record of the plan's design review in doc/design_review.rst. Everything that is not built or not met yet is listed, with its reason, in signoff/pending.
+
+## Build and test
+
+On a fresh machine of the project's kind (SKY130 under `$PDK_ROOT`, Rust, ngspice, Magic, Netgen and KLayout):
+
+```sh
+scripts/install.sh && make        # install what is missing, then draw and extract every cell
+make test                         # cargo tests, then signoff run on the fresh build
+```
+
+`make` draws every cell into build/gds and build/lef and writes the extracted netlists to build/extracted. `make lef` refreshes the committed LEF in lef/ from the build. CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
+
+## Sign-off
+
+The project needs the `signoff` command on PATH. `signoff run signoff/alrow.toml` judges every view: DRC, abutment, LVS, extraction, LEF, originality against the kit's cells, logic, Liberty, arcs, the specification rows and the committed views against the rebuilt ones. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which is not a sign-off.
+
+signoff/alrow.limits.toml holds the specification's limits and corners. It is a locked copy and must not be edited here.
