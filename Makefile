@@ -3,10 +3,11 @@ CARGO  ?= cargo
 ALROW  := target/release/alrow
 CONFIG := signoff/alrow.toml
 TIMED  := scripts/timed
+JOBS   ?= $(shell nproc)
 
-.PHONY: all views cargo draw extract test cargo-test signoff lef clean
+.PHONY: all views cargo draw extract char test cargo-test signoff lef lib clean
 
-all: views
+all: views char
 
 views: draw extract
 
@@ -19,14 +20,22 @@ draw: cargo
 extract: draw
 	$(TIMED) extract signoff extract $(CONFIG)
 
+char: extract
+	$(TIMED) char $(ALROW) char -j $(JOBS) --out build
+
 # Refresh the committed LEF from the build (signoff's rebuilt check compares them).
 lef: draw
 	cp build/lef/*.lef lef/
 
-cargo-test:
+# Refresh the committed Liberty and the models' specify lines.
+lib: char
+	cp build/lib/*.lib lib/
+	for model in build/verilog/*.v; do cell=$$(basename $$model .v); cp $$model cells/$$cell/; done
+
+cargo-test: views
 	$(TIMED) cargo-test $(CARGO) test --release --locked
 
-signoff: views
+signoff: all
 	$(TIMED) signoff signoff run $(CONFIG)
 
 test: cargo-test signoff

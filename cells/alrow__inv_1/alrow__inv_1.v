@@ -15,6 +15,11 @@ module alrow__inv_1 (
 
   not (Y, A);
 
+  specify
+    // written by alrow char from alrow__tt_025C_0v50.lib at input slew 50 ns and load 4 fF
+    (A => Y) = (68.582, 40.725);
+  endspecify
+
 endmodule
 
 `default_nettype wire

@@ -23,6 +23,20 @@ enum Command {
         #[arg(long = "set", value_name = "NAME=VALUE")]
         set: Vec<String>,
     },
+    /// Characterise cells: Liberty to OUT/lib, models with specify lines to OUT/verilog
+    Char {
+        /// Cells to characterise (default: every described cell)
+        cells: Vec<String>,
+        /// Corners (default: the Liberty corners)
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        /// ngspice processes at once
+        #[arg(short = 'j', long, default_value_t = 2)]
+        jobs: usize,
+        /// Build folder; netlists are read from OUT/extracted
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
 }
 
 #[derive(Debug, thiserror::Error)]
@@ -33,6 +47,8 @@ enum Error {
     Rule(#[from] sky130::RuleError),
     #[error("{0}: {1}")]
     Io(PathBuf, std::io::Error),
+    #[error(transparent)]
+    Char(#[from] char::CharError),
 }
 
 /// Writes through a temporary file so that a failed run leaves no partial file.
@@ -75,10 +91,49 @@ fn draw(names: &[String], out: &Path, set: &[String]) -> Result<(), Error> {
     Ok(())
 }
 
+fn characterise(cell_names: &[String], corners: &[String], jobs: usize, out: &Path) -> Result<(), Error> {
+    let kit = sky130::SKY130;
+    let template = sky130::ALROW12;
+    let cell_names: Vec<String> = if cell_names.is_empty() {
+        char::library::CELLS.iter().map(|c| c.name.to_string()).collect()
+    } else {
+        cell_names.to_vec()
+    };
+    let corners: Vec<String> = if corners.is_empty() {
+        char::corner::LIBERTY.iter().map(|s| s.to_string()).collect()
+    } else {
+        corners.to_vec()
+    };
+    let mut areas = Vec::new();
+    for name in &cell_names {
+        let cell = cells::draw(name, &kit, &template)?;
+        areas.push((name.clone(), (cell.width * cell.height) as f64 * 1e-6));
+    }
+    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    let options = char::Options {
+        cells: cell_names,
+        corners,
+        jobs,
+        extracted: out.join("extracted"),
+        out: out.to_path_buf(),
+        models: PathBuf::from(pdk).join("sky130A/libs.tech/combined/sky130.lib.spice"),
+        sources: PathBuf::from("cells"),
+        areas,
+    };
+    char::run(&options)?;
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::Draw { cells, out, set } => draw(&cells, &out, &set),
+        Command::Char {
+            cells,
+            corners,
+            jobs,
+            out,
+        } => characterise(&cells, &corners, jobs, &out),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
