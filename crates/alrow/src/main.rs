@@ -119,6 +119,7 @@ fn characterise(cell_names: &[String], corners: &[String], jobs: usize, out: &Pa
         models: PathBuf::from(pdk).join("sky130A/libs.tech/combined/sky130.lib.spice"),
         sources: PathBuf::from("cells"),
         areas,
+        simulator: PathBuf::from(std::env::var("NGSPICE").unwrap_or_else(|_| "ngspice".into())),
     };
     char::run(&options)?;
     Ok(())

@@ -52,6 +52,8 @@ pub struct Options {
     pub sources: PathBuf,
     /// Area in um2 of each cell, from its drawing.
     pub areas: Vec<(String, f64)>,
+    /// The ngspice program.
+    pub simulator: PathBuf,
 }
 
 fn write_atomic(path: &Path, text: &str) -> Result<(), CharError> {
@@ -101,7 +103,7 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
                 let t0 = Instant::now();
                 let netlist = opts.extracted.join(format!("{}.spice", spec.name));
                 let dir = opts.out.join("char").join(spec.name).join(corner.name);
-                let r = measure::characterise(spec, corner, &netlist, &opts.models, &dir, &corner::LOADS, true);
+                let r = measure::characterise(&opts.simulator, spec, corner, &netlist, &opts.models, &dir, &corner::LOADS, true);
                 println!(
                     "char {} {}: {} in {:.1} s",
                     spec.name,

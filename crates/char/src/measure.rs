@@ -153,6 +153,7 @@ pub struct Bench<'a> {
 
 impl<'a> Bench<'a> {
     pub fn start(
+        simulator: &Path,
         spec: &'a CellSpec,
         corner: &'a Corner,
         netlist: &Path,
@@ -189,7 +190,7 @@ impl<'a> Bench<'a> {
         // ngspice runs in its own folder, so it is given whole paths
         let netlist = netlist.canonicalize().map_err(|e| CharError::Io(netlist.into(), e))?;
         let models = models.canonicalize().map_err(|e| CharError::Io(models.into(), e))?;
-        let session = Session::start(dir, &deck(spec, corner, &netlist, &models, &ports)).map_err(|e| {
+        let session = Session::start(simulator, dir, &deck(spec, corner, &netlist, &models, &ports)).map_err(|e| {
             CharError::Run {
                 place: place.point("loading the deck"),
                 why: e.to_string(),
@@ -418,6 +419,7 @@ fn refine(
 
 /// Characterises every arc, pin and leakage state of a cell at a corner.
 pub fn characterise(
+    simulator: &Path,
     spec: &'static CellSpec,
     corner: &Corner,
     netlist: &Path,
@@ -426,7 +428,7 @@ pub fn characterise(
     loads: &[f64],
     refine_grid: bool,
 ) -> Result<Characterised, CharError> {
-    let mut bench = Bench::start(spec, corner, netlist, models, dir)?;
+    let mut bench = Bench::start(simulator, spec, corner, netlist, models, dir)?;
 
     let mut leakage = Vec::new();
     for state in spec.states() {

@@ -15,24 +15,19 @@ pub struct Session {
     marker: u64,
 }
 
-/// The simulator to start: `NGSPICE` where set, else ngspice on PATH.
-pub fn program() -> String {
-    std::env::var("NGSPICE").unwrap_or_else(|_| "ngspice".into())
-}
-
 impl Session {
-    pub fn start(dir: &Path, deck: &str) -> Result<Session, CharError> {
+    pub fn start(program: &Path, dir: &Path, deck: &str) -> Result<Session, CharError> {
         std::fs::write(dir.join("deck.sp"), deck).map_err(|e| CharError::Io(dir.join("deck.sp"), e))?;
         let errors = dir.join("ngspice.err");
         let err_file = File::create(&errors).map_err(|e| CharError::Io(errors.clone(), e))?;
-        let mut child = Command::new(program())
+        let mut child = Command::new(program)
             .arg("-p")
             .current_dir(dir)
             .stdin(Stdio::piped())
             .stdout(Stdio::piped())
             .stderr(err_file)
             .spawn()
-            .map_err(|e| CharError::Simulator(format!("cannot start {}: {e}", program())))?;
+            .map_err(|e| CharError::Simulator(format!("cannot start {}: {e}", program.display())))?;
         let stdin = child.stdin.take().expect("piped stdin");
         let stdout = BufReader::new(child.stdout.take().expect("piped stdout"));
         let transcript_path = dir.join("transcript.txt");
