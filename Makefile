@@ -5,6 +5,9 @@ CONFIG := signoff/alrow.toml
 TIMED  := scripts/timed
 JOBS   ?= $(shell nproc)
 
+# one thread for every ngspice run, ours and signoff's
+export OMP_NUM_THREADS := 1
+
 .PHONY: all views cargo draw extract char test cargo-test signoff lef lib clean
 
 all: views char
