@@ -6,6 +6,7 @@ pub mod library;
 pub mod liberty;
 pub mod measure;
 pub mod session;
+pub mod skew;
 pub mod specify;
 pub mod table;
 
@@ -122,6 +123,29 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
         done.push(r?);
     }
     println!("char: {} jobs in {:.1} s", done.len(), started.elapsed().as_secs_f64());
+
+    // skew corners against the slow one, where both were run
+    let reference = "ss_n40C_0v50";
+    for r in done.iter().filter(|r| r.corner.name == reference) {
+        for other in done.iter().filter(|o| o.cell == r.cell && o.corner.name != reference) {
+            if !other.corner.name.ends_with("n40C_0v50") {
+                continue;
+            }
+            for q in skew::ratios(r, other) {
+                println!(
+                    "skew {} {} {} at {} against {}: {:.2} at slew {} ns, load {} fF",
+                    q.cell,
+                    q.arc,
+                    q.table,
+                    other.corner.name,
+                    reference,
+                    q.ratio,
+                    q.slew,
+                    q.load
+                );
+            }
+        }
+    }
 
     for c in &corners {
         let cells: Vec<Characterised> = done.iter().filter(|r| r.corner.name == c.name).cloned().collect();

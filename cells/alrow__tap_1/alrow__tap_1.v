@@ -1,0 +1,13 @@
+// alrow__tap_1: well and substrate tap, no logic
+`timescale 1ns / 1ps
+`default_nettype none
+
+module alrow__tap_1 (
+`ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND
+`endif
+);
+endmodule
+
+`default_nettype wire
