@@ -4,11 +4,12 @@ ALROW  := target/release/alrow
 CONFIG := signoff/alrow.toml
 TIMED  := scripts/timed
 JOBS   ?= $(shell nproc)
+CELLS  := $(notdir $(wildcard cells/alrow__*))
 
 # one thread for every ngspice run, ours and signoff's
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views cargo draw extract char test cargo-test signoff lef lib clean
+.PHONY: all views cargo draw extract char readback test cargo-test py-test signoff lef lib clean
 
 all: views char
 
@@ -35,13 +36,20 @@ lib: char
 	cp build/lib/*.lib lib/
 	for model in build/verilog/*.v; do cell=$$(basename $$model .v); cp $$model cells/$$cell/; done
 
+# Magic reads each .mag back and its GDS must equal ours.
+readback: draw
+	$(TIMED) readback python3 scripts/mag_readback.py $(CELLS)
+
+py-test: views
+	$(TIMED) py-test python3 -m unittest discover -s tests -p 'test_*.py'
+
 cargo-test: views
 	$(TIMED) cargo-test $(CARGO) test --release --locked
 
 signoff: all
 	$(TIMED) signoff signoff run $(CONFIG)
 
-test: cargo-test signoff
+test: cargo-test py-test readback signoff
 
 clean:
 	rm -rf build

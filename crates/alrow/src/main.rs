@@ -49,6 +49,25 @@ enum Error {
     Io(PathBuf, std::io::Error),
     #[error(transparent)]
     Char(#[from] char::CharError),
+    #[error(transparent)]
+    Magic(#[from] sky130::magic::MagicError),
+    #[error("{0}")]
+    Mag(String),
+    #[error("cell {0}: no .SUBCKT line in {1}")]
+    Ports(String, PathBuf),
+}
+
+/// The port order of a cell's hand-written schematic.
+fn schematic_ports(cell: &str) -> Result<Vec<String>, Error> {
+    let path = PathBuf::from("cells").join(cell).join(format!("{cell}.cdl"));
+    let text = fs::read_to_string(&path).map_err(|e| Error::Io(path.clone(), e))?;
+    text.lines()
+        .find_map(|l| {
+            let mut words = l.split_whitespace();
+            let head = words.next()?;
+            (head.eq_ignore_ascii_case(".subckt") && words.next()? == cell).then(|| words.map(String::from).collect())
+        })
+        .ok_or(Error::Ports(cell.into(), path))
 }
 
 /// Writes through a temporary file so that a failed run leaves no partial file.
@@ -79,10 +98,25 @@ fn draw(names: &[String], out: &Path, set: &[String]) -> Result<(), Error> {
         .iter()
         .map(|n| cells::draw(n, &kit, &template))
         .collect::<Result<Vec<_>, _>>()?;
+    let mut mags = Vec::new();
+    for cell in &drawn {
+        let ports = schematic_ports(&cell.name)?;
+        let text = geometry::mag::write(
+            &cell.name,
+            "sky130A",
+            &sky130::magic::types(cell)?,
+            &sky130::magic::labels(cell, &ports)?,
+            geometry::Rect::new(0, 0, cell.width, cell.height),
+            &[("LEFclass", cell.class.lef().to_string()), ("LEFsite", cell.site.clone())],
+        )
+        .map_err(Error::Mag)?;
+        mags.push(text);
+    }
 
     let site = geometry::lef::site(sky130::SITE, template.site_width, template.height, "Y");
     write_file(&out.join("lef").join(format!("{}.lef", sky130::SITE)), site.as_bytes())?;
-    for cell in &drawn {
+    for (cell, mag) in drawn.iter().zip(&mags) {
+        write_file(&out.join("mag").join(format!("{}.mag", cell.name)), mag.as_bytes())?;
         write_file(&out.join("gds").join(format!("{}.gds", cell.name)), &geometry::gds::to_bytes(cell))?;
         let lef = geometry::lef::cell_file(cell, "X Y");
         write_file(&out.join("lef").join(format!("{}.lef", cell.name)), lef.as_bytes())?;

@@ -3,9 +3,12 @@
 pub mod cell;
 pub mod gds;
 pub mod lef;
+pub mod mag;
+pub mod region;
 pub mod shape;
 
 pub use cell::{Cell, CellClass, Direction, GdsPair, Layer, Pin, PinUse, Shape};
+pub use region::Region;
 pub use shape::{um, Orient, Point, Rect, Transform};
 
 #[derive(Debug, thiserror::Error, PartialEq, Eq)]

@@ -2,6 +2,7 @@
 
 pub mod devices;
 pub mod layers;
+pub mod magic;
 pub mod rules;
 
 pub use devices::Device;
