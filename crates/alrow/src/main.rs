@@ -22,6 +22,9 @@ enum Command {
         /// Override a template value in nm, such as well_edge=1950
         #[arg(long = "set", value_name = "NAME=VALUE")]
         set: Vec<String>,
+        /// Folder of the hand-written schematics, as CELL/CELL.cdl
+        #[arg(long, default_value = "cells")]
+        schematics: PathBuf,
     },
     /// Characterise cells: Liberty to OUT/lib, models with specify lines to OUT/verilog
     Char {
@@ -58,8 +61,8 @@ enum Error {
 }
 
 /// The port order of a cell's hand-written schematic.
-fn schematic_ports(cell: &str) -> Result<Vec<String>, Error> {
-    let path = PathBuf::from("cells").join(cell).join(format!("{cell}.cdl"));
+fn schematic_ports(folder: &Path, cell: &str) -> Result<Vec<String>, Error> {
+    let path = folder.join(cell).join(format!("{cell}.cdl"));
     let text = fs::read_to_string(&path).map_err(|e| Error::Io(path.clone(), e))?;
     text.lines()
         .find_map(|l| {
@@ -79,7 +82,7 @@ fn write_file(path: &Path, bytes: &[u8]) -> Result<(), Error> {
     fs::rename(&tmp, path).map_err(|e| Error::Io(path.into(), e))
 }
 
-fn draw(names: &[String], out: &Path, set: &[String]) -> Result<(), Error> {
+fn draw(names: &[String], out: &Path, set: &[String], schematics: &Path) -> Result<(), Error> {
     let kit = sky130::SKY130;
     let mut template = sky130::ALROW12;
     for assignment in set {
@@ -100,7 +103,7 @@ fn draw(names: &[String], out: &Path, set: &[String]) -> Result<(), Error> {
         .collect::<Result<Vec<_>, _>>()?;
     let mut mags = Vec::new();
     for cell in &drawn {
-        let ports = schematic_ports(&cell.name)?;
+        let ports = schematic_ports(schematics, &cell.name)?;
         let text = geometry::mag::write(
             &cell.name,
             "sky130A",
@@ -162,7 +165,12 @@ fn characterise(cell_names: &[String], corners: &[String], jobs: usize, out: &Pa
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
-        Command::Draw { cells, out, set } => draw(&cells, &out, &set),
+        Command::Draw {
+            cells,
+            out,
+            set,
+            schematics,
+        } => draw(&cells, &out, &set, &schematics),
         Command::Char {
             cells,
             corners,

@@ -12,6 +12,8 @@ fn draw(out: &Path, args: &[&str]) -> Output {
         .arg("draw")
         .arg("--out")
         .arg(out)
+        .arg("--schematics")
+        .arg(concat!(env!("CARGO_MANIFEST_DIR"), "/../../cells"))
         .args(args)
         .output()
         .unwrap()
@@ -51,6 +53,7 @@ fn draws_every_view_of_every_cell() {
     for cell in ["alrow__inv_1", "alrow__tap_1", "alrow__fill_1", "alrow__fill_2"] {
         assert!(out.join("gds").join(format!("{cell}.gds")).is_file());
         assert!(out.join("lef").join(format!("{cell}.lef")).is_file());
+        assert!(out.join("mag").join(format!("{cell}.mag")).is_file());
     }
     assert!(out.join("lef/alrow12.lef").is_file());
     std::fs::remove_dir_all(&out).ok();
@@ -102,6 +105,21 @@ fn rule_breaking_value_names_the_rule() {
 fn garbled_and_unknown_settings_fail() {
     fails_cleanly("garbled", &["--set", "well_edge=1.95"], &["well_edge"]);
     fails_cleanly("nokit", &["--set", "nokit_edge=5"], &["unknown template value nokit_edge"]);
+}
+
+#[test]
+fn missing_schematic_names_the_cell() {
+    let out = out_dir("noschematic");
+    let result = Command::new(env!("CARGO_BIN_EXE_alrow"))
+        .args(["draw", "alrow__inv_1", "--schematics"])
+        .arg(out.join("nothing-here"))
+        .arg("--out")
+        .arg(&out)
+        .output()
+        .unwrap();
+    assert!(!result.status.success());
+    assert!(String::from_utf8_lossy(&result.stderr).contains("alrow__inv_1.cdl"));
+    assert!(files_under(&out).is_empty());
 }
 
 #[test]
