@@ -6,6 +6,7 @@ import csv
 import math
 import os
 import re
+import shutil
 import statistics
 import subprocess
 import sys
@@ -22,13 +23,13 @@ VDD = 0.5
 OPTIONS = ".option gmin=1e-18 abstol=1e-16 chgtol=1e-19 vntol=1e-7 reltol=1e-4 method=gear"
 WORKERS = 4
 
-# corners: name, library section, temperature, first-pass slew guess
+# corners: name, library section, temperature, first-pass slew and hold
 CORNERS = [
-    ("tt_025C_0v50", "tt", 25, 100e-9),
-    ("ss_n40C_0v50", "ss", -40, 5e-6),
-    ("ff_085C_0v50", "ff", 85, 20e-9),
-    ("sf_n40C_0v50", "sf", -40, 10e-6),
-    ("fs_n40C_0v50", "fs", -40, 10e-6),
+    ("tt_025C_0v50", "tt", 25, 50e-9, 10e-6),
+    ("ss_n40C_0v50", "ss", -40, 5e-6, 500e-6),
+    ("ff_085C_0v50", "ff", 85, 5e-9, 2e-6),
+    ("sf_n40C_0v50", "sf", -40, 10e-6, 1e-3),
+    ("fs_n40C_0v50", "fs", -40, 300e-9, 300e-6),
 ]
 SLOW = "ss_n40C_0v50"
 SKEW = ("sf_n40C_0v50", "fs_n40C_0v50")
@@ -37,6 +38,9 @@ NFET_L = (0.15, 0.25, 0.35, 0.5, 0.75, 1.0)
 NFET_W = (0.42, 0.65, 1.0, 1.3)
 PFET_W = (0.42, 0.65, 1.0, 1.3, 1.65)
 PFET_L = 0.15
+
+# Source and drain are one contacted diffusion each, 0.29 um long.
+DIFFUSION = 0.29
 
 # The pfet is the weaker device per micron at every corner except fs with
 # a short nfet, so a pfet narrower than its nfet only skews VM further.
@@ -49,14 +53,23 @@ CANDIDATES = [
 ]
 
 CHOSEN = (0.42, 0.5, 1.65)
-CONTENDERS = [CHOSEN, (0.65, 0.5, 1.65), (0.42, 0.35, 1.65), (1.0, 0.5, 1.65)]
+CONTENDERS = [CHOSEN, (0.65, 0.5, 1.65), (0.42, 0.35, 1.65)]
 
-FIXED_LOAD = 10e-15
+# rows of the printed candidate table: (nfet W, pfet W) at every length
+SHOWN = ((0.42, 0.65), (0.42, 1.65), (1.0, 1.65))
+
 PASSES = 3
-MC_SAMPLES = 200
-MC_SEED = 20240501
-MC_CORNERS = [("ss_n40C_0v50", "ss_mm", -40), ("sf_n40C_0v50", "sf_mm", -40),
-              ("fs_n40C_0v50", "fs_mm", -40)]
+MC_SAMPLES = 100
+MC_SEED = 4177
+MC_CORNERS = [
+    ("ss_n40C_0v50", "ss_mm", -40),
+    ("sf_n40C_0v50", "sf_mm", -40),
+    ("fs_n40C_0v50", "fs_mm", -40),
+]
+
+# mismatch slope of the threshold in the kit's models, mV um
+MISMATCH_N = 5.456
+MISMATCH_P = 5.856
 
 LINE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
 FATAL = re.compile(r"fatal|timestep too small|singular matrix|no convergence",
@@ -72,24 +85,31 @@ def sites(ln):
     return 3 + math.ceil(extra / 0.46 - 1e-9)
 
 
+def sigma_vt(size):
+    wn, ln, wp = size
+    return MISMATCH_N / math.sqrt(wn * ln), MISMATCH_P / math.sqrt(wp * PFET_L)
+
+
 def tag(size):
     wn, ln, wp = size
     return f"n{wn:g}/{ln:g} p{wp:g}/{PFET_L:g}"
 
 
 def eng(value, unit="s"):
-    if value is None:
-        return "-"
-    scale = [(1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")]
-    magnitude = abs(value)
+    scale = [(1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")]
     prefix, factor = "", 1.0
     for step, name in scale:
-        if magnitude >= step * 0.9995:
+        if abs(value) >= step * 0.9995:
             prefix, factor = name, step
     return f"{value / factor:.3g} {prefix}{unit}"
 
 
 # deck pieces
+
+def diffusion(width):
+    return (f"ad={{{DIFFUSION}*{width}}} as={{{DIFFUSION}*{width}}} "
+            f"pd={{2*({width}+{DIFFUSION})}} ps={{2*({width}+{DIFFUSION})}}")
+
 
 def header(title, section, temp, seed=None):
     lines = [
@@ -104,8 +124,8 @@ def header(title, section, temp, seed=None):
         f".temp {temp}",
         "",
         ".subckt inv a y vpwr vgnd nw=0.42 nl=0.5 pw=1.65",
-        "XN y a vgnd vgnd sky130_fd_pr__nfet_01v8_lvt W={nw} L={nl}",
-        f"XP y a vpwr vpwr sky130_fd_pr__pfet_01v8 W={{pw}} L={PFET_L}",
+        "XN y a vgnd vgnd sky130_fd_pr__nfet_01v8_lvt W={nw} L={nl} " + diffusion("nw"),
+        f"XP y a vpwr vpwr sky130_fd_pr__pfet_01v8 W={{pw}} L={PFET_L} " + diffusion("pw"),
         ".ends",
         "",
         f"vdd vpwr 0 {VDD}",
@@ -119,117 +139,166 @@ def size_args(size):
 
 
 class Edge:
-    """Input pulse of one testbench: rise, hold, fall, hold."""
+    """Input of one testbench: a rising ramp at start, a falling one at fall_start."""
 
-    def __init__(self, rise, fall, hold):
+    def __init__(self, rise, fall, start, fall_start, stop):
+        if fall_start - start <= rise or stop - fall_start <= fall:
+            raise StudyError("input ramp longer than its hold")
         self.rise = rise
         self.fall = fall
-        self.hold = hold
-        self.delay = 0.02 * hold
+        self.start = start
+        self.fall_start = fall_start
+        self.stop = stop
 
     @property
     def rise_mid(self):
-        return self.delay + 0.5 * self.rise
-
-    @property
-    def fall_start(self):
-        return self.delay + self.rise + self.hold
+        return self.start + 0.5 * self.rise
 
     @property
     def fall_mid(self):
         return self.fall_start + 0.5 * self.fall
 
     @property
-    def stop(self):
-        return self.fall_start + self.fall + self.hold
+    def hold(self):
+        return self.fall_start - self.start
 
     def source(self, name, node):
-        period = 4 * self.stop
-        return (f"{name} {node} 0 pulse(0 {VDD} {self.delay:.6e} {self.rise:.6e} "
-                f"{self.fall:.6e} {self.hold:.6e} {period:.6e})")
+        points = [(0, 0), (self.start, 0), (self.start + self.rise, VDD),
+                  (self.fall_start, VDD), (self.fall_start + self.fall, 0)]
+        return f"{name} {node} 0 pwl(" + " ".join(f"{t:.9e} {v}" for t, v in points) + ")"
 
 
-def edge_measures(prefix, node_in, node_out, edge, settle=False):
-    lo, hi, mid = 0.1 * VDD, 0.9 * VDD, 0.5 * VDD
+def schedule(ramps, hold):
+    # Ramp ends are put on a grid of 1e-5 of the hold, because ends that
+    # differ only by rounding make ngspice stop with a timestep too small.
+    grid = 1e-5 * hold
+    start = 1000 * grid
+    fall_start = start + hold
+    stop = fall_start + hold
+
+    def snap(value):
+        return max(1, round(value / grid)) * grid
+
+    return [Edge(snap(rise), snap(fall), start, fall_start, stop) for rise, fall in ramps]
+
+
+def edge_measures(prefix, node_in, node_out, edge):
+    mid, low, high = 0.5 * VDD, 0.1 * VDD, 0.9 * VDD
     s20, s80 = 0.2 * VDD, 0.8 * VDD
-    lines = [
+    return [
         f"meas tran {prefix}_tphl trig v({node_in}) val={mid} rise=1 targ v({node_out}) val={mid} fall=1",
         f"meas tran {prefix}_tplh trig v({node_in}) val={mid} fall=1 targ v({node_out}) val={mid} rise=1",
         f"meas tran {prefix}_tf trig v({node_out}) val={s80} fall=1 targ v({node_out}) val={s20} fall=1",
         f"meas tran {prefix}_tr trig v({node_out}) val={s20} rise=1 targ v({node_out}) val={s80} rise=1",
-        f"meas tran {prefix}_vlow find v({node_out}) at={edge.fall_start:.6e}",
-        f"meas tran {prefix}_vhigh find v({node_out}) at={edge.stop:.6e}",
+        f"meas tran {prefix}_vlow find v({node_out}) at={edge.fall_start:.9e}",
+        f"meas tran {prefix}_vhigh find v({node_out}) at={edge.stop:.9e}",
+        f"meas tran {prefix}_sfall when v({node_out})={low} fall=last",
+        f"meas tran {prefix}_srise when v({node_out})={high} rise=last",
     ]
-    if settle:
-        lines += [
-            f"meas tran {prefix}_sfall when v({node_out})={lo} fall=last",
-            f"meas tran {prefix}_srise when v({node_out})={hi} rise=last",
-        ]
+
+
+def fo4(prefix, node_in, node_out, size):
+    args = size_args(size)
+    lines = [f"x{prefix} {node_in} {node_out} vpwr 0 inv {args}"]
+    lines += [f"x{prefix}_ld{j} {node_out} {prefix}_fo{j} vpwr 0 inv {args}" for j in range(4)]
     return lines
 
 
-# nominal decks
+def transient(edges):
+    # Run a little past the last sample point so that "at=stop" is inside.
+    stop = 1.002 * max(edge.stop for edge in edges)
+    return f"tran {stop / 1000:.4e} {stop:.6e}"
 
-def nominal_deck(corner, section, temp, edges, ss_edges, final):
+
+def vtc_lines(source, nodes, path):
+    return [
+        f"dc {source} 0 {VDD} 0.5m",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {path} " + " ".join(f"v({node})" for node in nodes),
+    ]
+
+
+# decks
+
+def nominal_deck(name, corner, section, temp, edges, ss_edges, final):
+    """One deck per corner and nfet length; edges maps candidate index to its input."""
     lines = header(f"alrow__inv_1 sizing, {corner}", section, temp)
     control = []
 
-    lines += ["", "* VTC inverters share one swept input", "vvt vt 0 0"]
-    for index, size in enumerate(CANDIDATES):
-        lines.append(f"xvtc{index} vt vtc{index} vpwr 0 inv {size_args(size)}")
+    # Static benches only go into the last pass, because every device in
+    # the deck is evaluated at every time point of the transient.
+    if final:
+        lines += ["", "* VTC, one swept input", "vvt vt 0 0"]
+        for index in edges:
+            lines.append(f"xvtc{index} vt vtc{index} vpwr 0 inv {size_args(CANDIDATES[index])}")
 
-    lines += ["", "* leakage, input low and input high"]
-    for index, size in enumerate(CANDIDATES):
-        lines += [
-            f"vlk0_{index} sup0_{index} 0 {VDD}",
-            f"xlk0_{index} 0 q0_{index} sup0_{index} 0 inv {size_args(size)}",
-            f"vlk1_{index} sup1_{index} 0 {VDD}",
-            f"xlk1_{index} vpwr q1_{index} sup1_{index} 0 inv {size_args(size)}",
-        ]
+        lines += ["", "* leakage, A low and A high"]
+        for index in edges:
+            args = size_args(CANDIDATES[index])
+            lines += [
+                f"vlk0_{index} sup0_{index} 0 {VDD}",
+                f"xlk0_{index} 0 q0_{index} sup0_{index} 0 inv {args}",
+                f"vlk1_{index} sup1_{index} 0 {VDD}",
+                f"xlk1_{index} vpwr q1_{index} sup1_{index} 0 inv {args}",
+            ]
 
-    for index, size in enumerate(CANDIDATES):
-        edge = edges[index]
-        args = size_args(size)
-        lines += [
-            "",
-            f"* candidate {index} {tag(size)}",
-            edge.source(f"vin{index}", f"a{index}"),
-            f"xdut{index} a{index} y{index} vpwr 0 inv {args}",
-        ]
-        lines += [f"xld{index}_{j} y{index} fo{index}_{j} vpwr 0 inv {args}" for j in range(4)]
-        lines += [
-            f"xcap{index} a{index} z{index} vpwr 0 inv {args}",
-            f"cfix{index} z{index} 0 {FIXED_LOAD:.3e}",
-        ]
-        control += edge_measures(f"c{index}", f"a{index}", f"y{index}", edge, settle=True)
-        control += edge_measures(f"k{index}", f"a{index}", f"z{index}", edge)
+    for index, edge in edges.items():
+        size = CANDIDATES[index]
+        lines += ["", f"* candidate {index} {tag(size)}", edge.source(f"vin{index}", f"a{index}")]
+        lines += fo4(f"dut{index}", f"a{index}", f"y{index}", size)
+        control += edge_measures(f"c{index}", f"a{index}", f"y{index}", edge)
         if final:
             control += [
-                f"meas tran c{index}_qr integ i(vin{index}) from={edge.delay:.6e} to={edge.fall_start:.6e}",
-                f"meas tran c{index}_qf integ i(vin{index}) from={edge.fall_start:.6e} to={edge.stop:.6e}",
+                f"meas tran c{index}_qr integ i(vin{index}) from={edge.start:.9e} to={edge.fall_start:.9e}",
+                f"meas tran c{index}_qf integ i(vin{index}) from={edge.fall_start:.9e} to={edge.stop:.9e}",
             ]
         if ss_edges is not None:
-            skew = ss_edges[index]
-            lines += [skew.source(f"vsp{index}", f"sa{index}"),
-                      f"xsp{index} sa{index} sy{index} vpwr 0 inv {args}"]
-            lines += [f"xspl{index}_{j} sy{index} sfo{index}_{j} vpwr 0 inv {args}"
-                      for j in range(4)]
-            control += edge_measures(f"s{index}", f"sa{index}", f"sy{index}", skew)
+            lines.append(ss_edges[index].source(f"vsp{index}", f"sa{index}"))
+            lines += fo4(f"sp{index}", f"sa{index}", f"sy{index}", size)
+            control += edge_measures(f"s{index}", f"sa{index}", f"sy{index}", ss_edges[index])
 
-    stop = max([e.stop for e in edges] + [e.stop for e in (ss_edges or [])])
-    head = ["op"]
-    for index in range(len(CANDIDATES)):
-        head += [f"let lk0_{index} = -i(vlk0_{index})", f"print lk0_{index}",
-                 f"let lk1_{index} = -i(vlk1_{index})", f"print lk1_{index}"]
-    head += [
-        f"dc vvt 0 {VDD} 0.5m",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata " + str(OUT / f"{corner}_vtc.txt") + " "
-        + " ".join(f"v(vtc{index})" for index in range(len(CANDIDATES))),
-        f"tran {stop / 4000:.4e} {stop:.6e}",
-    ]
+    head = []
+    if final:
+        head.append("op")
+        for index in edges:
+            head += [f"let lk0_{index} = -i(vlk0_{index})", f"print lk0_{index}",
+                     f"let lk1_{index} = -i(vlk1_{index})", f"print lk1_{index}"]
+        head += vtc_lines("vvt", [f"vtc{index}" for index in edges], OUT / f"{name}_vtc.txt")
+    head.append(transient(list(edges.values()) + list((ss_edges or {}).values())))
     lines += ["", ".control", *head, *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def mismatch_deck(name, corner, section, temp, size, edge):
+    lines = header(f"alrow__inv_1 mismatch, {corner}, {tag(size)}", section, temp, seed=MC_SEED)
+    lines += ["", edge.source("vin", "a")]
+    control = []
+    for index in range(MC_SAMPLES):
+        lines += fo4(f"dut{index}", "a", f"y{index}", size)
+        control += edge_measures(f"m{index}", "a", f"y{index}", edge)
+    head = vtc_lines("vin", [f"y{index}" for index in range(MC_SAMPLES)], OUT / f"{name}_vtc.txt")
+    head.append(transient([edge]))
+    lines += ["", ".control", *head, *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def probe_deck(corner, section, temp):
+    lines = [
+        f"* pfet on-current per micron, {corner}",
+        f".lib {MODELS} {section}",
+        OPTIONS,
+        f".temp {temp}",
+        f"vs s 0 {VDD}",
+    ]
+    control = ["op"]
+    for index, width in enumerate(PFET_W):
+        lines += [
+            f"vd{index} d{index} 0 0",
+            f"XP{index} d{index} 0 s s sky130_fd_pr__pfet_01v8 W={width} L={PFET_L}",
+        ]
+        control += [f"let ip{index} = i(vd{index}) / {width}", f"print ip{index}"]
+    lines += ["", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -239,22 +308,26 @@ def run_deck(name, text):
     deck = OUT / f"{name}.sp"
     log = OUT / f"{name}.log"
     deck.write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=OUT, env=env,
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=OUT,
                                 stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     if result.returncode != 0:
         raise StudyError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    values = {}
     for line in output.splitlines():
         if FATAL.search(line):
             raise StudyError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
-    values = {}
-    for line in output.splitlines():
         match = LINE.match(line.strip())
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def run_all(jobs):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(run_deck, name, text) for name, text in jobs}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def need(values, key, where):
@@ -263,10 +336,15 @@ def need(values, key, where):
     return values[key]
 
 
-def run_all(jobs):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run_deck, name, text) for name, text in jobs}
-        return {name: future.result() for name, future in futures.items()}
+# measurements
+
+def edge_result(values, prefix, edge, where):
+    result = {key: need(values, f"{prefix}_{key}", where)
+              for key in ("tphl", "tplh", "tf", "tr", "vlow", "vhigh")}
+    result["settled"] = result["vlow"] < 0.1 * VDD and result["vhigh"] > 0.9 * VDD
+    result["settle_fall"] = need(values, f"{prefix}_sfall", where) - edge.rise_mid
+    result["settle_rise"] = need(values, f"{prefix}_srise", where) - edge.fall_mid
+    return result
 
 
 def read_vtc(path, count):
@@ -282,122 +360,130 @@ def read_vtc(path, count):
 
 
 def vtc_figures(vin, vout):
+    """VM where Vout = Vin, noise margins between the unity-gain points."""
     vm = None
     for i in range(1, len(vin)):
         d0, d1 = vout[i - 1] - vin[i - 1], vout[i] - vin[i]
         if d0 > 0 >= d1:
             vm = vin[i - 1] + (vin[i] - vin[i - 1]) * d0 / (d0 - d1)
             break
-    gain = []
-    for i in range(1, len(vin) - 1):
-        gain.append((vout[i + 1] - vout[i - 1]) / (vin[i + 1] - vin[i - 1]))
+    gain = [(vout[i + 1] - vout[i - 1]) / (vin[i + 1] - vin[i - 1])
+            for i in range(1, len(vin) - 1)]
     steep = [i + 1 for i, g in enumerate(gain) if g <= -1.0]
     if vm is None or not steep:
         return None
     vil, vih = vin[steep[0]], vin[steep[-1]]
     voh, vol = vout[steep[0]], vout[steep[-1]]
-    return {"vm": vm, "vil": vil, "vih": vih, "voh": voh, "vol": vol,
-            "nml": vil - vol, "nmh": voh - vih,
-            "gain": -min(gain)}
+    return {"vm": vm, "nml": vil - vol, "nmh": voh - vih, "gain": -min(gain)}
 
 
-# nominal study
+def fixed_point(history):
+    """Input slews equal to the output slews they cause.
 
-def edge_result(values, prefix, edge, where):
-    result = {key: need(values, f"{prefix}_{key}", where)
-              for key in ("tphl", "tplh", "tf", "tr", "vlow", "vhigh")}
-    result["settled"] = result["vlow"] < 0.1 * VDD and result["vhigh"] > 0.9 * VDD
-    if f"{prefix}_sfall" in values and f"{prefix}_srise" in values:
-        result["settle_fall"] = values[f"{prefix}_sfall"] - edge.rise_mid
-        result["settle_rise"] = values[f"{prefix}_srise"] - edge.fall_mid
-    return result
+    The output fall slew depends on the input rise slew and the output rise
+    slew on the input fall slew. Each is taken as a power law through the
+    last two passes. Plain feedback of each output slew as the next input
+    left the fs ramps 60% off after three passes.
+    """
+    in_rise, in_fall, out_rise, out_fall = history[-1]
+    if len(history) < 2:
+        return out_rise, out_fall
+
+    def slope(x0, x1, y0, y1):
+        dx = math.log(x1) - math.log(x0)
+        if abs(dx) < 1e-3:
+            return 0.0
+        return min(0.9, max(0.0, (math.log(y1) - math.log(y0)) / dx))
+
+    before = history[-2]
+    fall_slope = slope(before[0], in_rise, before[3], out_fall)
+    rise_slope = slope(before[1], in_fall, before[2], out_rise)
+    fall_base = math.log(out_fall) - fall_slope * math.log(in_rise)
+    rise_base = math.log(out_rise) - rise_slope * math.log(in_fall)
+    log_rise = (rise_base + rise_slope * fall_base) / (1 - rise_slope * fall_slope)
+    log_fall = fall_base + fall_slope * log_rise
+    return math.exp(log_rise), math.exp(log_fall)
 
 
-def next_edges(previous, results):
-    edges = []
-    for edge, result in zip(previous, results):
-        rise = result["tr"] / 0.6
-        fall = result["tf"] / 0.6
-        slowest = max(result["settle_fall"], result["settle_rise"], rise, fall)
-        edges.append(Edge(rise, fall, max(8 * slowest, 2 * (rise + fall))))
-    return edges
-
+# studies
 
 def nominal_study():
-    edges = {}
-    for corner, _, _, guess in CORNERS:
-        edges[corner] = [Edge(guess / 0.6, guess / 0.6, 200 * guess) for _ in CANDIDATES]
+    groups = {length: [i for i, size in enumerate(CANDIDATES) if size[1] == length]
+              for length in NFET_L}
+    ramps, holds, history = {}, {}, {}
+    for corner, _, _, guess, hold in CORNERS:
+        ramps[corner] = [(guess / 0.6, guess / 0.6) for _ in CANDIDATES]
+        history[corner] = [[] for _ in CANDIDATES]
+        for length in NFET_L:
+            holds[corner, length] = hold
 
-    results = {}
+    results = {corner: [None] * len(CANDIDATES) for corner, *_ in CORNERS}
+    edges = {corner: {} for corner, *_ in CORNERS}
+    ss_edges = {corner: {} for corner in SKEW}
     for number in range(1, PASSES + 1):
         final = number == PASSES
-        jobs = []
-        for corner, section, temp, _ in CORNERS:
-            skew = edges[SLOW] if final and corner in SKEW else None
-            jobs.append((f"{corner}_pass{number}",
-                         nominal_deck(corner, section, temp, edges[corner], skew, final)))
+        jobs, decks = [], []
+        for corner, section, temp, *_ in CORNERS:
+            for length, members in groups.items():
+                hold = holds[corner, length]
+                skew = None
+                if final and corner in SKEW:
+                    hold = max(hold, holds[SLOW, length])
+                    skew = dict(zip(members, schedule([ramps[SLOW][i] for i in members], hold)))
+                    ss_edges[corner].update(skew)
+                own = dict(zip(members, schedule([ramps[corner][i] for i in members], hold)))
+                edges[corner].update(own)
+                name = f"{corner}_l{length:g}_pass{number}".replace(".", "p")
+                jobs.append((name, nominal_deck(name, corner, section, temp, own, skew, final)))
+                decks.append((name, corner, length, members))
+
         started = time.monotonic()
         values = run_all(jobs)
         print(f"pass {number}: {len(jobs)} decks in {time.monotonic() - started:.0f} s",
               file=sys.stderr)
 
-        for corner, _, _, _ in CORNERS:
-            where = f"{corner} pass {number}"
-            data = values[f"{corner}_pass{number}"]
-            rows = []
-            for index, size in enumerate(CANDIDATES):
+        for name, corner, length, members in decks:
+            data = values[name]
+            longest = 0.0
+            for index in members:
+                size = CANDIDATES[index]
                 edge = edges[corner][index]
-                row = edge_result(data, f"c{index}", edge, where)
+                row = edge_result(data, f"c{index}", edge, name)
                 if not row["settled"]:
-                    raise StudyError(f"{tag(size)} did not settle within its window in {where}")
-                row["fixed"] = edge_result(data, f"k{index}", edge, where)
+                    raise StudyError(f"{tag(size)} did not settle within its hold in {name}")
                 row["slew_in_rise"] = edge.rise * 0.6
                 row["slew_in_fall"] = edge.fall * 0.6
+                row["residual"] = max(abs(row["tr"] / row["slew_in_rise"] - 1),
+                                      abs(row["tf"] / row["slew_in_fall"] - 1))
                 if final:
-                    row["leak0"] = need(data, f"lk0_{index}", where)
-                    row["leak1"] = need(data, f"lk1_{index}", where)
-                    charge = -need(data, f"c{index}_qr", where) + need(data, f"c{index}_qf", where)
+                    row["leak0"] = need(data, f"lk0_{index}", name)
+                    row["leak1"] = need(data, f"lk1_{index}", name)
+                    charge = -need(data, f"c{index}_qr", name) + need(data, f"c{index}_qf", name)
                     row["cin"] = charge / (2 * VDD)
                     if corner in SKEW:
-                        row["ss_point"] = edge_result(data, f"s{index}", edges[SLOW][index], where)
-                rows.append(row)
-            results[corner] = rows
+                        point = edge_result(data, f"s{index}", ss_edges[corner][index], name)
+                        if not point["settled"]:
+                            raise StudyError(f"{tag(size)} on the ss ramps did not settle in {name}")
+                        row["ss_point"] = point
+                else:
+                    history[corner][index].append(
+                        (row["slew_in_rise"], row["slew_in_fall"], row["tr"], row["tf"]))
+                    rise, fall = fixed_point(history[corner][index])
+                    ramps[corner][index] = (rise / 0.6, fall / 0.6)
+                    longest = max(longest, rise / 0.6 + row["settle_fall"],
+                                  fall / 0.6 + row["settle_rise"])
+                results[corner][index] = row
+            if not final:
+                holds[corner, length] = 3 * longest
 
-        if not final:
-            for corner, _, _, _ in CORNERS:
-                edges[corner] = next_edges(edges[corner], results[corner])
-
-    for corner, _, _, _ in CORNERS:
-        vin, curves = read_vtc(OUT / f"{corner}_vtc.txt", len(CANDIDATES))
-        for index, curve in enumerate(curves):
+    for name, corner, length, members in decks:
+        vin, curves = read_vtc(OUT / f"{name}_vtc.txt", len(members))
+        for index, curve in zip(members, curves):
             figures = vtc_figures(vin, curve)
             if figures is None:
-                raise StudyError(f"no VM or unity-gain points for {tag(CANDIDATES[index])} at {corner}")
+                raise StudyError(f"no VM or unity-gain points for {tag(CANDIDATES[index])} in {name}")
             results[corner][index].update(figures)
     return results, edges
-
-
-# mismatch
-
-def mismatch_deck(corner, section, temp, size, edge, samples):
-    lines = header(f"alrow__inv_1 mismatch, {corner}, {tag(size)}", section, temp, seed=MC_SEED)
-    args = size_args(size)
-    lines += ["", edge.source("vin", "a")]
-    control = []
-    for index in range(samples):
-        lines.append(f"xdut{index} a y{index} vpwr 0 inv {args}")
-        lines += [f"xld{index}_{j} y{index} fo{index}_{j} vpwr 0 inv {args}" for j in range(4)]
-        control += edge_measures(f"m{index}", "a", f"y{index}", edge, settle=True)
-    head = [
-        f"dc vin 0 {VDD} 0.5m",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {OUT / (deck_name(corner, size) + '_vtc.txt')} "
-        + " ".join(f"v(y{index})" for index in range(samples)),
-        f"tran {edge.stop / 4000:.4e} {edge.stop:.6e}",
-    ]
-    lines += ["", ".control", *head, *control, ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def deck_name(corner, size):
@@ -405,23 +491,27 @@ def deck_name(corner, size):
     return f"mc_{corner}_n{wn:g}_{ln:g}_p{wp:g}".replace(".", "p")
 
 
-def mismatch_study(edges):
+def mismatch_and_probe(edges):
     jobs, plan = [], []
     for corner, section, temp in MC_CORNERS:
-        sizes = CONTENDERS if corner == SLOW else [CHOSEN]
-        for size in sizes:
+        for size in (CONTENDERS if corner == SLOW else [CHOSEN]):
             nominal = edges[corner][CANDIDATES.index(size)]
             # Mismatch can slow a sample several times over, so the hold is
-            # stretched well past the nominal one.
-            edge = Edge(nominal.rise, nominal.fall, 6 * nominal.hold)
+            # four times the nominal one.
+            edge = schedule([(nominal.rise, nominal.fall)], 4 * nominal.hold)[0]
             name = deck_name(corner, size)
-            jobs.append((name, mismatch_deck(corner, section, temp, size, edge, MC_SAMPLES)))
+            jobs.append((name, mismatch_deck(name, corner, section, temp, size, edge)))
             plan.append((name, corner, size, edge))
+    probes = [(corner, section, temp) for corner, section, temp, *_ in CORNERS
+              if corner in (SLOW, "sf_n40C_0v50")]
+    jobs += [(f"probe_{corner}", probe_deck(corner, section, temp)) for corner, section, temp in probes]
+
     started = time.monotonic()
     values = run_all(jobs)
-    print(f"mismatch: {len(jobs)} decks in {time.monotonic() - started:.0f} s", file=sys.stderr)
+    print(f"mismatch and probe: {len(jobs)} decks in {time.monotonic() - started:.0f} s",
+          file=sys.stderr)
 
-    summary = {}
+    mismatch = {}
     for name, corner, size, edge in plan:
         data = values[name]
         samples = [edge_result(data, f"m{index}", edge, name) for index in range(MC_SAMPLES)]
@@ -429,19 +519,13 @@ def mismatch_study(edges):
         figures = [vtc_figures(vin, curve) for curve in curves]
         if any(f is None for f in figures):
             raise StudyError(f"a sample in {name} has no VM or unity-gain points")
-        summary[(corner, size)] = {"samples": samples, "vtc": figures, "edge": edge}
-    return summary
+        mismatch[corner, size] = {"samples": samples, "vtc": figures, "edge": edge}
 
-
-def spread(values):
-    logs = [math.log(v) for v in values]
-    return {
-        "median": statistics.median(values),
-        "min": min(values),
-        "max": max(values),
-        "sigma_ln": statistics.stdev(logs),
-        "mean": statistics.fmean(values),
-    }
+    probe = {}
+    for corner, _, _ in probes:
+        name = f"probe_{corner}"
+        probe[corner] = [need(values[name], f"ip{index}", name) for index in range(len(PFET_W))]
+    return mismatch, probe
 
 
 # reports
@@ -449,125 +533,150 @@ def spread(values):
 def table(title, head, rows):
     widths = [max(len(str(x)) for x in column) for column in zip(head, *rows)]
     print(f"\n{title}")
-    print("  ".join(str(h).ljust(w) for h, w in zip(head, widths)))
+    print("  ".join(str(h).ljust(w) for h, w in zip(head, widths)).rstrip())
     print("  ".join("-" * w for w in widths))
     for row in rows:
-        print("  ".join(str(x).ljust(w) for x, w in zip(row, widths)))
+        print("  ".join(str(x).ljust(w) for x, w in zip(row, widths)).rstrip())
 
 
 def write_csv(results):
     path = OUT / "candidates.csv"
-    keys = ["tphl", "tplh", "tf", "tr", "slew_in_rise", "slew_in_fall", "settle_fall",
-            "settle_rise", "leak0", "leak1", "cin", "vm", "nml", "nmh", "gain"]
+    keys = ["tphl", "tplh", "tf", "tr", "slew_in_rise", "slew_in_fall", "residual",
+            "settle_fall", "settle_rise", "leak0", "leak1", "cin", "vm", "nml", "nmh", "gain"]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "nfet_w", "nfet_l", "pfet_w", "sites", *keys,
-                         "fixed_tphl", "fixed_tplh", "ss_point_tphl", "ss_point_tplh"])
-        for corner, _, _, _ in CORNERS:
+                         "ss_point_tphl", "ss_point_tplh"])
+        for corner, *_ in CORNERS:
             for size, row in zip(CANDIDATES, results[corner]):
-                extra = [row["fixed"]["tphl"], row["fixed"]["tplh"]]
-                if "ss_point" in row:
-                    extra += [row["ss_point"]["tphl"], row["ss_point"]["tplh"]]
-                else:
-                    extra += ["", ""]
+                point = row.get("ss_point")
+                extra = [point["tphl"], point["tplh"]] if point else ["", ""]
                 writer.writerow([corner, *size, sites(size[1]), *[row[k] for k in keys], *extra])
     return path
 
 
-def report(results, mismatch):
-    ss = results[SLOW]
-    tt = results["tt_025C_0v50"]
-    sf = results["sf_n40C_0v50"]
-    fs = results["fs_n40C_0v50"]
-    ff = results["ff_085C_0v50"]
+def skew_ratios(results, index):
+    ss = results[SLOW][index]
+    rise = results["sf_n40C_0v50"][index]["ss_point"]["tplh"] / ss["tplh"]
+    fall = results["fs_n40C_0v50"][index]["ss_point"]["tphl"] / ss["tphl"]
+    return rise, fall
 
-    shown = [size for size in CANDIDATES
-             if (size[0], size[2]) in ((0.42, 1.65), (0.42, 0.65), (1.0, 1.65))
-             or size in CONTENDERS]
+
+def report(results, mismatch, probe):
+    tt, ss, ff = results["tt_025C_0v50"], results[SLOW], results["ff_085C_0v50"]
+
     rows = []
-    for size in shown:
-        k = CANDIDATES.index(size)
-        worst_ratio = max(sf[k]["ss_point"]["tplh"] / ss[k]["tplh"],
-                          fs[k]["ss_point"]["tphl"] / ss[k]["tphl"])
+    for index, size in enumerate(CANDIDATES):
+        if (size[0], size[2]) not in SHOWN and size not in CONTENDERS:
+            continue
+        rise, fall = skew_ratios(results, index)
+        sigma_n, sigma_p = sigma_vt(size)
+        corners = [results[corner][index] for corner, *_ in CORNERS]
         rows.append([
             f"{size[0]:g}", f"{size[1]:g}", f"{size[2]:g}", sites(size[1]),
-            eng(tt[k]["tphl"]), eng(tt[k]["tplh"]),
-            eng(ss[k]["tphl"]), eng(ss[k]["tplh"]),
-            eng(ss[k]["fixed"]["tplh"]),
-            f"{min(r[k]['vm'] for r in results.values()) * 1e3:.0f}-"
-            f"{max(r[k]['vm'] for r in results.values()) * 1e3:.0f}",
-            f"{min(min(r[k]['nml'], r[k]['nmh']) for r in results.values()) * 1e3:.0f}",
-            eng(ff[k]["leak0"], "A"), eng(ff[k]["leak1"], "A"),
-            eng(tt[k]["cin"], "F"),
-            f"{worst_ratio:.2f}",
+            eng(tt[index]["tphl"]), eng(tt[index]["tplh"]),
+            eng(ss[index]["tphl"]), eng(ss[index]["tplh"]),
+            f"{rise:.2f}", f"{fall:.2f}",
+            f"{min(r['vm'] for r in corners) * 1e3:.0f}-{max(r['vm'] for r in corners) * 1e3:.0f}",
+            f"{min(min(r['nml'], r['nmh']) for r in corners) * 1e3:.0f}",
+            f"{sigma_n:.1f}/{sigma_p:.1f}",
+            eng(ff[index]["leak0"], "A"), eng(ff[index]["leak1"], "A"),
+            eng(tt[index]["cin"], "F"),
         ])
-    table("candidates (FO4, ramp = own output slew; fixed = 10 fF load)",
+    table("candidates at the table point (FO4, input ramps equal to the own output slews)",
           ["nW", "nL", "pW", "sites", "tt tpHL", "tt tpLH", "ss tpHL", "ss tpLH",
-           "ss tpLH fixed", "VM mV (5 corners)", "min NM mV", "ff leak A=0",
-           "ff leak A=1", "tt Cin", "worst skew/ss"], rows)
+           "sf/ss rise", "fs/ss fall", "VM mV", "min NM mV", "sVt n/p mV",
+           "ff leak A=0", "ff leak A=1", "tt Cin"], rows)
 
-    k = CANDIDATES.index(CHOSEN)
+    ratios = [skew_ratios(results, index) for index in range(len(CANDIDATES))]
+    best_rise = min(range(len(CANDIDATES)), key=lambda i: ratios[i][0])
+    best_fall = min(range(len(CANDIDATES)), key=lambda i: ratios[i][1])
+    print(f"\nlowest sf/ss rise ratio of all {len(CANDIDATES)} candidates: "
+          f"{ratios[best_rise][0]:.2f} ({tag(CANDIDATES[best_rise])})")
+    print(f"lowest fs/ss fall ratio of all candidates: "
+          f"{ratios[best_fall][1]:.2f} ({tag(CANDIDATES[best_fall])})")
+    for corner, *_ in CORNERS:
+        worst = max(row["residual"] for row in results[corner])
+        print(f"{corner}: ramp against output slew, worst mismatch {worst * 100:.1f}% "
+              f"after {PASSES} passes")
+
+    index = CANDIDATES.index(CHOSEN)
     rows = []
-    for corner, _, _, _ in CORNERS:
-        r = results[corner][k]
+    for corner, *_ in CORNERS:
+        r = results[corner][index]
         rows.append([corner, eng(r["slew_in_rise"]), eng(r["slew_in_fall"]),
                      eng(r["tplh"]), eng(r["tphl"]), eng(r["tr"]), eng(r["tf"]),
+                     eng(max(r["settle_rise"], r["settle_fall"])),
                      eng(r["leak0"], "A"), eng(r["leak1"], "A"), eng(r["cin"], "F"),
                      f"{r['vm'] * 1e3:.0f}", f"{r['nml'] * 1e3:.0f}", f"{r['nmh'] * 1e3:.0f}",
                      f"{r['gain']:.1f}"])
-    table(f"chosen {tag(CHOSEN)} at the table point (FO4, input ramp = own output slew)",
-          ["corner", "in rise", "in fall", "tpLH", "tpHL", "out rise", "out fall",
-           "leak A=0", "leak A=1", "Cin", "VM mV", "NML mV", "NMH mV", "peak gain"], rows)
+    table(f"chosen {tag(CHOSEN)} at the table point",
+          ["corner", "in rise", "in fall", "tpLH", "tpHL", "out rise", "out fall", "settle",
+           "leak A=0", "leak A=1", "Cin", "VM mV", "NML mV", "NMH mV", "gain"], rows)
 
     rows = []
     for size in CONTENDERS:
-        k = CANDIDATES.index(size)
+        index = CANDIDATES.index(size)
         for corner in SKEW:
-            point = results[corner][k]["ss_point"]
+            point = results[corner][index]["ss_point"]
             rows.append([tag(size), corner,
-                         eng(point["tplh"]), f"{point['tplh'] / ss[k]['tplh']:.2f}",
-                         eng(point["tphl"]), f"{point['tphl'] / ss[k]['tphl']:.2f}"])
-    table("skew corners against ss at the ss table point (same ramps, FO4)",
-          ["sizing", "corner", "tpLH", "tpLH / ss", "tpHL", "tpHL / ss"], rows)
+                         eng(point["tplh"]), f"{point['tplh'] / ss[index]['tplh']:.2f}",
+                         eng(point["tphl"]), f"{point['tphl'] / ss[index]['tphl']:.2f}"])
+    table("skew corners on the ss ramps (FO4)",
+          ["sizing", "corner", "tpLH", "tpLH/ss", "tpHL", "tpHL/ss"], rows)
+
+    rows = []
+    for width, at_ss, at_sf in zip(PFET_W, probe[SLOW], probe["sf_n40C_0v50"]):
+        rows.append([f"{width:g}", f"{at_ss * 1e9:.3f}", f"{at_sf * 1e9:.3f}", f"{at_sf / at_ss:.2f}"])
+    table(f"pfet_01v8 on-current per um, L = {PFET_L:g} um, |Vgs| = |Vds| = {VDD} V",
+          ["W um", "ss -40 C nA/um", "sf -40 C nA/um", "sf/ss"], rows)
 
     rows = []
     for (corner, size), entry in mismatch.items():
         samples, vtc = entry["samples"], entry["vtc"]
-        fall = spread([s["tphl"] for s in samples])
-        rise = spread([s["tplh"] for s in samples])
-        settle = max(max(s["settle_fall"], s["settle_rise"]) for s in samples)
-        unsettled = sum(1 for s in samples if not s["settled"])
-        rows.append([
-            corner, tag(size), len(samples),
-            eng(fall["median"]), f"{fall['sigma_ln']:.2f}", eng(fall["max"]),
-            eng(rise["median"]), f"{rise['sigma_ln']:.2f}", eng(rise["max"]),
+        row = [corner, tag(size), len(samples)]
+        for key in ("tphl", "tplh"):
+            delays = [s[key] for s in samples]
+            logs = [math.log(d) for d in delays]
+            row += [eng(statistics.median(delays)), eng(min(delays)), eng(max(delays)),
+                    f"{statistics.stdev(logs):.2f}"]
+        row += [
             f"{min(v['vm'] for v in vtc) * 1e3:.0f}-{max(v['vm'] for v in vtc) * 1e3:.0f}",
-            f"{min(v['nml'] for v in vtc) * 1e3:.0f}", f"{min(v['nmh'] for v in vtc) * 1e3:.0f}",
-            eng(settle), eng(entry["edge"].hold), unsettled,
-        ])
-    table(f"mismatch, seed {MC_SEED}, FO4 copies in one deck per row",
-          ["corner", "sizing", "n", "tpHL med", "sd ln", "tpHL max", "tpLH med", "sd ln",
-           "tpLH max", "VM mV", "min NML", "min NMH", "worst settle", "hold", "unsettled"],
+            f"{min(v['nml'] for v in vtc) * 1e3:.0f}",
+            f"{min(v['nmh'] for v in vtc) * 1e3:.0f}",
+            eng(max(max(s["settle_fall"], s["settle_rise"]) for s in samples)),
+            eng(entry["edge"].hold),
+            sum(1 for s in samples if not s["settled"]),
+        ]
+        rows.append(row)
+    table(f"mismatch, seed {MC_SEED}, {MC_SAMPLES} FO4 copies in one deck per row, table-point ramps",
+          ["corner", "sizing", "n", "tpHL med", "min", "max", "sd ln", "tpLH med", "min",
+           "max", "sd ln", "VM mV", "min NML", "min NMH", "worst settle", "hold", "unsettled"],
           rows)
 
 
 def main():
     if not MODELS.is_file():
         raise StudyError(f"kit models not found at {MODELS}")
+    if shutil.which("ngspice") is None:
+        raise StudyError("ngspice not found on PATH")
     OUT.mkdir(parents=True, exist_ok=True)
+    # ngspice runs two OpenMP threads per process unless told otherwise,
+    # and OMP_NUM_THREADS alone does not change that.
+    (OUT / ".spiceinit").write_text("set num_threads=1\n")
+
     started = time.monotonic()
     results, edges = nominal_study()
-    mismatch = mismatch_study(edges)
+    mismatch, probe = mismatch_and_probe(edges)
     path = write_csv(results)
-    report(results, mismatch)
+    report(results, mismatch, probe)
     print(f"\nevery candidate at every corner: {path}")
     print(f"run time {time.monotonic() - started:.0f} s")
 
-    failed = [(corner, size) for (corner, size), entry in mismatch.items()
-              if any(not s["settled"] for s in entry["samples"])]
-    if failed:
-        raise StudyError("samples that never settled: "
-                         + ", ".join(f"{c} {tag(s)}" for c, s in failed))
+    unsettled = [f"{corner} {tag(size)}" for (corner, size), entry in mismatch.items()
+                 if any(not s["settled"] for s in entry["samples"])]
+    if unsettled:
+        raise StudyError("mismatch samples that never settled: " + ", ".join(unsettled))
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ module alrow__inv_1 (
 
   specify
     // written by alrow char from alrow__tt_025C_0v50.lib at input slew 50 ns and load 4 fF
-    (A => Y) = (68.582, 40.725);
+    (A => Y) = (63.979, 41.400);
   endspecify
 
 endmodule

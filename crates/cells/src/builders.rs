@@ -18,6 +18,16 @@ pub fn licon_column(kit: &KitRules, x0: i64, y0: i64, y1: i64, margin: i64) -> V
         .collect()
 }
 
+/// Drops the licons of a contact column whose li1 enclosure would come
+/// nearer than li.3 to either rail.
+pub fn clear_of_rails(kit: &KitRules, t: &sky130::Template, column: Vec<Rect>) -> Vec<Rect> {
+    let reach = kit.li_space + kit.li_encl_licon_one;
+    column
+        .into_iter()
+        .filter(|c| c.y0 - reach >= t.rail_li_half && c.y1 + reach <= t.height - t.rail_li_half)
+        .collect()
+}
+
 /// Bounding box of a non-empty set of rectangles.
 pub fn bounds(rects: &[Rect]) -> Rect {
     rects[1..].iter().fold(rects[0], |a, b| a.union(b))

@@ -1,4 +1,4 @@
-use crate::builders::{bounds, licon_column, signal_pin};
+use crate::builders::{bounds, clear_of_rails, licon_column, signal_pin};
 use crate::template::{body_pins, frame, implants};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
@@ -18,7 +18,7 @@ pub struct Sizing {
 pub const INV_1: Sizing = Sizing {
     n_width: 420,
     n_length: 500,
-    p_width: 1000,
+    p_width: 1650,
     p_length: 150,
 };
 
@@ -116,8 +116,8 @@ pub fn inverter(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Resul
     // sources to the rails
     let n_sources = licon_column(kit, n_source_x0, n_bottom, n_top, kit.diff_encl_licon);
     let p_sources = licon_column(kit, p_source_x0, p_bottom, p_top, kit.diff_encl_licon);
-    let n_drains = licon_column(kit, drain_x0, n_bottom, n_top, kit.diff_encl_licon);
-    let p_drains = licon_column(kit, drain_x0, p_bottom, p_top, kit.diff_encl_licon);
+    let n_drains = clear_of_rails(kit, t, licon_column(kit, drain_x0, n_bottom, n_top, kit.diff_encl_licon));
+    let p_drains = clear_of_rails(kit, t, licon_column(kit, drain_x0, p_bottom, p_top, kit.diff_encl_licon));
     for contacts in [&n_sources, &p_sources, &n_drains, &p_drains] {
         fits(!contacts.is_empty(), "no room for a diffusion contact")?;
         for c in contacts.iter() {

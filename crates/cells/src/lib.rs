@@ -5,6 +5,7 @@ pub mod fill;
 pub mod inv;
 pub mod tap;
 pub mod template;
+pub mod tie;
 
 use geometry::Cell;
 use sky130::{KitRules, Template};
@@ -23,12 +24,21 @@ pub enum CellError {
 }
 
 /// Every cell that `alrow draw` knows, in library order.
-pub const NAMES: [&str; 4] = ["alrow__inv_1", "alrow__tap_1", "alrow__fill_1", "alrow__fill_2"];
+pub const NAMES: [&str; 6] = [
+    "alrow__inv_1",
+    "alrow__tiehi_1",
+    "alrow__tielo_1",
+    "alrow__tap_1",
+    "alrow__fill_1",
+    "alrow__fill_2",
+];
 
 /// Draws one cell by name and checks it against the grid.
 pub fn draw(name: &str, kit: &KitRules, t: &Template) -> Result<Cell, CellError> {
     let cell = match name {
         "alrow__inv_1" => inv::inverter(name, inv::INV_1, kit, t)?,
+        "alrow__tiehi_1" => tie::tie(name, tie::Tie::High, tie::TIE_1, kit, t)?,
+        "alrow__tielo_1" => tie::tie(name, tie::Tie::Low, tie::TIE_1, kit, t)?,
         "alrow__tap_1" => tap::tap(name, kit, t)?,
         "alrow__fill_1" => fill::fill(name, 1, kit, t),
         "alrow__fill_2" => fill::fill(name, 2, kit, t),

@@ -158,7 +158,12 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
     for r in done.iter().filter(|r| r.corner.name == "tt_025C_0v50") {
         let source = opts.sources.join(r.cell).join(format!("{}.v", r.cell));
         let model = std::fs::read_to_string(&source).map_err(|e| CharError::Io(source.clone(), e))?;
-        let filled = specify::fill(&model, r).map_err(CharError::Model)?;
+        // a cell with no arc keeps its model as written
+        let filled = if r.arcs.is_empty() {
+            model
+        } else {
+            specify::fill(&model, r).map_err(CharError::Model)?
+        };
         write_atomic(&opts.out.join("verilog").join(format!("{}.v", r.cell)), &filled)?;
     }
     Ok(done)

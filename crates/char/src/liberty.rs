@@ -115,7 +115,9 @@ pub fn library(corner: &Corner, cells: &[Characterised], areas: &[(String, f64)]
         writeln!(o, "    cell_leakage_power : {};", number(worst_leakage(&c.leakage))).unwrap();
         for (state, power) in &c.leakage {
             writeln!(o, "    leakage_power () {{").unwrap();
-            writeln!(o, "      when : \"{state}\";").unwrap();
+            if !state.is_empty() {
+                writeln!(o, "      when : \"{state}\";").unwrap();
+            }
             writeln!(o, "      value : {};", number(*power)).unwrap();
             writeln!(o, "      related_pg_pin : VPWR;").unwrap();
             writeln!(o, "    }}").unwrap();

@@ -42,19 +42,39 @@ pub struct CellSpec {
 pub const POWER: [&str; 2] = ["VPWR", "VPB"];
 pub const GROUND: [&str; 2] = ["VGND", "VNB"];
 
-pub const CELLS: [CellSpec; 1] = [CellSpec {
-    name: "alrow__inv_1",
-    inputs: &["A"],
-    outputs: &[Output {
-        name: "Y",
-        function: "!A",
-        arcs: &[Arc {
-            from: "A",
-            sense: Sense::Negative,
-            side_states: &[&[]],
+pub const CELLS: [CellSpec; 3] = [
+    CellSpec {
+        name: "alrow__inv_1",
+        inputs: &["A"],
+        outputs: &[Output {
+            name: "Y",
+            function: "!A",
+            arcs: &[Arc {
+                from: "A",
+                sense: Sense::Negative,
+                side_states: &[&[]],
+            }],
         }],
-    }],
-}];
+    },
+    CellSpec {
+        name: "alrow__tiehi_1",
+        inputs: &[],
+        outputs: &[Output {
+            name: "HI",
+            function: "1",
+            arcs: &[],
+        }],
+    },
+    CellSpec {
+        name: "alrow__tielo_1",
+        inputs: &[],
+        outputs: &[Output {
+            name: "LO",
+            function: "0",
+            arcs: &[],
+        }],
+    },
+];
 
 pub fn find(name: &str) -> Option<&'static CellSpec> {
     CELLS.iter().find(|c| c.name == name)

@@ -18,6 +18,9 @@ pub struct Session {
 impl Session {
     pub fn start(program: &Path, dir: &Path, deck: &str) -> Result<Session, CharError> {
         std::fs::write(dir.join("deck.sp"), deck).map_err(|e| CharError::Io(dir.join("deck.sp"), e))?;
+        // ngspice starts a second thread per process unless told otherwise
+        std::fs::write(dir.join(".spiceinit"), "set num_threads=1\n")
+            .map_err(|e| CharError::Io(dir.join(".spiceinit"), e))?;
         let errors = dir.join("ngspice.err");
         let err_file = File::create(&errors).map_err(|e| CharError::Io(errors.clone(), e))?;
         // One thread per process: ngspice's OpenMP threads spin against

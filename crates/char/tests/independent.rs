@@ -69,6 +69,7 @@ fn batch_deck(title: &str, body: &str) -> String {
 fn run_batch(dir: &Path, name: &str, deck: &str) -> String {
     let path = dir.join(name);
     std::fs::write(&path, deck).unwrap();
+    std::fs::write(dir.join(".spiceinit"), "set num_threads=1\n").unwrap();
     let out = Command::new(simulator())
         .env("OMP_NUM_THREADS", "1")
         .arg("-b")

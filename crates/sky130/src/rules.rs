@@ -34,6 +34,7 @@ pub struct KitRules {
     pub polylicon_space_diff: i64,
     pub npc_encl_polylicon: i64,
     pub npc_width: i64,
+    pub npc_space: i64,
     pub li_width: i64,
     pub li_space: i64,
     pub li_encl_licon_one: i64,
@@ -85,6 +86,7 @@ pub const SKY130: KitRules = KitRules {
     polylicon_space_diff: 190,
     npc_encl_polylicon: 100,
     npc_width: 270,
+    npc_space: 270,
     li_width: 170,
     li_space: 170,
     li_encl_licon_one: 80,
@@ -138,6 +140,7 @@ impl KitRules {
             ("licon.14", self.polylicon_space_diff),
             ("licon.15", self.npc_encl_polylicon),
             ("npc.1", self.npc_width),
+            ("npc.2", self.npc_space),
             ("li.1", self.li_width),
             ("li.3", self.li_space),
             ("li.5", self.li_encl_licon_one),
@@ -179,6 +182,7 @@ pub struct Template {
     pub poly_keepout: i64,
     pub li_keepout: i64,
     pub met1_keepout: i64,
+    pub npc_keepout: i64,
     /// Largest distance from any point of a row to the nearest tap in it
     /// (the `-distance` of OpenROAD's tapcell).
     pub tap_distance: i64,
@@ -198,6 +202,7 @@ pub const ALROW12: Template = Template {
     poly_keepout: 105,
     li_keepout: 85,
     met1_keepout: 70,
+    npc_keepout: 135,
     tap_distance: 14_540,
 };
 
@@ -218,7 +223,7 @@ pub enum RuleError {
 
 impl Template {
     /// Names that `set` accepts.
-    pub const NAMES: [&'static str; 14] = [
+    pub const NAMES: [&'static str; 15] = [
         "site_width",
         "height",
         "track_pitch",
@@ -232,6 +237,7 @@ impl Template {
         "poly_keepout",
         "li_keepout",
         "met1_keepout",
+        "npc_keepout",
         "tap_distance",
     ];
 
@@ -250,6 +256,7 @@ impl Template {
             "poly_keepout" => &mut self.poly_keepout,
             "li_keepout" => &mut self.li_keepout,
             "met1_keepout" => &mut self.met1_keepout,
+            "npc_keepout" => &mut self.npc_keepout,
             "tap_distance" => &mut self.tap_distance,
             _ => return None,
         })
@@ -342,6 +349,9 @@ impl Template {
         }
         if 2 * self.li_keepout < kit.li_space {
             return broken("li_keepout", self.li_keepout, "li.3", format!("twice it must be at least {}", kit.li_space));
+        }
+        if 2 * self.npc_keepout < kit.npc_space {
+            return broken("npc_keepout", self.npc_keepout, "npc.2", format!("twice it must be at least {}", kit.npc_space));
         }
         if 2 * self.met1_keepout < kit.met1_space {
             return broken("met1_keepout", self.met1_keepout, "m1.2", format!("twice it must be at least {}", kit.met1_space));
@@ -444,6 +454,8 @@ mod tests {
         assert_eq!(rule_of(&with("li_keepout=80")), Some("li.3"));
         assert_eq!(rule_of(&with("met1_keepout=70")), None);
         assert_eq!(rule_of(&with("met1_keepout=65")), Some("m1.2"));
+        assert_eq!(rule_of(&with("npc_keepout=135")), None);
+        assert_eq!(rule_of(&with("npc_keepout=130")), Some("npc.2"));
     }
 
     #[test]
