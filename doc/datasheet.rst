@@ -573,3 +573,50 @@ worst noise margin low there is 98 mV.
 
 A hundred samples are a check of the sizing, not a yield claim, which needs
 300 or more samples with no failure (``make mc``).
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+The Liberty files are characterised on the netlist that ``signoff extract``
+writes from the layout, not on the schematic. At the middle point of each
+corner's tables (the point that the Verilog model's specify block takes),
+``alrow char`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input slew (ns)
+     - load (fF)
+     - rise delay (ns)
+     - fall delay (ns)
+     - A capacitance (fF)
+     - leakage, A = 0 / A = 1 (pW)
+   * - tt_025C_0v50
+     - 50
+     - 4
+     - 64.0
+     - 41.4
+     - 2.58
+     - 0.089 / 4.24
+   * - ss_n40C_0v50
+     - 2500
+     - 4
+     - 5831
+     - 1689
+     - 2.36
+     - 8.8e-5 / 1.2e-4
+   * - ff_085C_0v50
+     - 15
+     - 4
+     - 7.67
+     - 11.3
+     - 2.92
+     - 6.94 / 1725
+
+Over every point that the ss and skew tables share, the same run at the skew
+corners (``alrow char alrow__inv_1 --corner ss_n40C_0v50 --corner
+sf_n40C_0v50 --corner fs_n40C_0v50``) found the rising delay at most 1.69
+times its ss value at sf (input slew 25 ns, load 32 fF) and the falling delay
+at most 1.71 times at fs (the same point). Both arcs stay on signoff/pending
+until the routed block is timed at the slowest of the three corners.
