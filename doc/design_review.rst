@@ -3,8 +3,8 @@ Design review
 
 This page is our record of the design review of the plan. Every finding has
 one row with its severity, the fix the plan took, and the test or run that
-covers it, and where that test does not exist yet the row says so and names
-the issue that brings it.
+covers it. Where that test does not exist yet, the row says so and names the
+issue that brings it.
 
 Findings R1 to R16
 ------------------
@@ -45,9 +45,10 @@ Findings R1 to R16
      - high
      - alrow__fill_1 and alrow__fill_2 move into release 0.1, and
        filler_placement runs before routing.
-     - The fill cells and their drawn checks (drc, abutment, lvs, pex, lef,
-       original) are being built in issue 2 and do not pass yet.
-       filler_placement and DRC of the routed block come with issue 7.
+     - alrow__fill_1 and alrow__fill_2 pass signoff's drc, abutment (every
+       pair and flip with the other row cells), lvs, pex and lef checks in
+       ``make test``. filler_placement and DRC of the routed block come with
+       issue 7.
    * - R4
      - Thirty samples cannot show 99% yield. A clean 30-sample row bounds
        the failure rate only below 9.5% at 95% confidence, and a cell at
@@ -68,8 +69,10 @@ Findings R1 to R16
      - One process per cell and corner, with alter loops over slew and load
        and each bisection started from its neighbour. This brings the
        library at three corners to about 15 min.
-     - None yet. ``alrow char`` comes with issue 3, and its measured time
-       goes into the CI budget page.
+     - ``alrow char`` runs one ngspice process per cell and corner in pipe
+       mode, so the models load once and every table point is a few
+       commands. alrow__inv_1 takes about 20 s a corner, and the CI budget
+       page has the measured times. Bisection comes with the flop (issue 6).
    * - R6
      - The yield rows alone filled the sign-off budget. Each sample was its
        own process, and 12 cells at 30 samples took 21 min on two cores.
@@ -86,9 +89,11 @@ Findings R1 to R16
        step_ns from the slowest skew edge. The sizing study reports skew
        delays against ss. The rule that an arc more than 20% slower than at
        ss is resized or pending is under study (case 2 below).
-     - The inv_1 sizing study (issue 2) reports sf and fs delays against ss
-       and is being built now. The logic check at five corners with the
-       skew step comes with issue 3. Neither runs yet.
+     - signoff's logic check passes every cell at all five corners with a
+       50 us step, taken from the slowest extracted edge at sf. The inv_1
+       sizing study and ``alrow char`` at ss, sf and fs report the skew
+       ratios (datasheet, alrow__inv_1). The rising arc is 1.69 times its ss
+       delay at sf and stays on signoff/pending (case 2 below).
    * - R8
      - The retention bench tested only the driven state. With Q = 0, CK low
        and D = 0, N2 is undriven and can rest near VPWR, so the next rising
@@ -117,15 +122,18 @@ Findings R1 to R16
      - ``alrow char`` writes only build/lib and build/verilog, signoff reads
        the committed files, and ``[[rebuilt]]`` compares each with its build
        copy.
-     - None yet. Issue 3.
+     - ``alrow char`` writes build/lib and build/verilog only. signoff's
+       rebuilt check compares the committed lib/ and cells/ models with
+       them in every ``make test``.
    * - R11
      - signoff could not see a guarded specify block. The model is read
        without defines, so a specify block inside USE_POWER_PINS disappears
        and every arc reports no Verilog delay.
      - medium
      - Only the power ports sit under the guard.
-     - None yet. Issue 3 brings the specify lines and the signoff liberty
-       check that reads them.
+     - The models keep only the power ports under the guard, and signoff's
+       liberty check reads each specify delay and finds it inside its
+       tables' range.
    * - R12
      - Fault builds re-characterised the library. Every fault patches
        generator code or a schematic, and the only redraw target also
@@ -143,7 +151,8 @@ Findings R1 to R16
      - The budget is set at the 0.3 cell count with every step of
        ``make test``, each step's measured time is recorded on the CI budget
        page, and 10% slack is kept.
-     - None yet. The CI budget page starts with issue 3.
+     - The CI budget page records each step's measured time. It is not yet
+       set at the 0.3 cell count, which waits for the cells.
    * - R14
      - The sizing lever was backwards for the nfet. At 0.5 V a longer gate
        makes the lvt nfet stronger up to about 1 um (W = 0.42 um at
@@ -154,9 +163,9 @@ Findings R1 to R16
      - Strong nfets use L = 0.35 to 0.5 um, a weak nfet uses a gate several
        microns long, and pfets stay at L = 0.15 um. The current tables are
        in the plan, section Devices and sizing.
-     - The inv_1 sizing study (issue 2) sweeps W and L at the five corners
-       and is being built now. The flop sizing comes with issue 5. Neither
-       runs yet.
+     - The inv_1 sizing study (``benches/sizing/inv_1.py``) sweeps nfet L
+       from 0.15 to 1 um at the five corners and shows the stronger, better
+       matched nfet at L = 0.5 um. The flop sizing comes with issue 5.
    * - R15
      - ff 85 C alone cannot show that the N2 keeper is needed. With M2
        removed the stored 1 survived 1 ms at ff 85 C, held up by pfet
@@ -174,17 +183,16 @@ Findings R1 to R16
        length follows that corner's slowest edge.
      - None yet. Issue 9 brings the drivers through our own cells.
 
-No row above has a test that runs today. Issue 2 is building the first
-three pieces: the fill cells with their drawn checks (R3) and the inv_1
-sizing study with its datasheet entry (R7, R14). Every other row waits for
-the issue named in it.
+Rows R3, R5, R7, R10, R11, R13 and R14 are covered, in part, by what runs
+today. Every other row waits for the issue named in it.
 
 Second review of the plan
 -------------------------
 
-A second review of the plan raised five more cases. None of them has been
-simulated in this project yet, and the parts they concern are mostly not
-built. The fix column gives the fix we intend to make.
+A second review of the plan raised five more cases. Case 2 was simulated on
+the inverter and held. The others concern parts that are not built yet, so
+their rules are carried into those parts and the cases stand on
+signoff/pending. The fix column gives the fix we intend to make.
 
 .. list-table::
    :header-rows: 1
@@ -223,11 +231,15 @@ built. The fix column gives the fix we intend to make.
        arc, setup and hold included, apply the ratios in the block's
        timing, and state the highest clock from the slowest of ss, sf
        and fs.
-     - The inv_1 sizing study (issue 2, being built now) measures the sf and
-       fs ratio of each arc. The skew-corner Liberty and the block timing at
-       the slowest corner are not built yet. The block timing comes with the
-       routed counter (issue 7).
-     - open, under study
+     - It held for the inverter. In the sizing study no candidate of 84
+       brought the rising arc within 20% at sf (best 1.44), and after
+       extraction the chosen sizing is 1.69 times slower at sf and its
+       falling arc 1.71 times at fs (datasheet, alrow__inv_1). The pfet's
+       sf/ss current per micron does grow with width (0.26 at 0.42 um to
+       0.64 at 1.65 um), so the case's "whatever its width" is too strong.
+       Timing at the slowest corner comes with the routed counter
+       (issue 7).
+     - open, listed
    * - 3
      - M15 must also win when hot. Capturing 1 from Q = 0 needs M15 to pull
        DB down against M19 and M12, and the n/p ratio falls with heat (at ss
