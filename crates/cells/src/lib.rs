@@ -3,6 +3,7 @@
 pub mod builders;
 pub mod fill;
 pub mod inv;
+pub mod nand2;
 pub mod tap;
 pub mod template;
 pub mod tie;
@@ -24,8 +25,9 @@ pub enum CellError {
 }
 
 /// Every cell that `alrow draw` knows, in library order.
-pub const NAMES: [&str; 6] = [
+pub const NAMES: [&str; 7] = [
     "alrow__inv_1",
+    "alrow__nand2_1",
     "alrow__tiehi_1",
     "alrow__tielo_1",
     "alrow__tap_1",
@@ -37,6 +39,7 @@ pub const NAMES: [&str; 6] = [
 pub fn draw(name: &str, kit: &KitRules, t: &Template) -> Result<Cell, CellError> {
     let cell = match name {
         "alrow__inv_1" => inv::inverter(name, inv::INV_1, kit, t)?,
+        "alrow__nand2_1" => nand2::nand2(name, nand2::NAND2_1, kit, t)?,
         "alrow__tiehi_1" => tie::tie(name, tie::Tie::High, tie::TIE_1, kit, t)?,
         "alrow__tielo_1" => tie::tie(name, tie::Tie::Low, tie::TIE_1, kit, t)?,
         "alrow__tap_1" => tap::tap(name, kit, t)?,

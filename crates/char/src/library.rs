@@ -42,7 +42,7 @@ pub struct CellSpec {
 pub const POWER: [&str; 2] = ["VPWR", "VPB"];
 pub const GROUND: [&str; 2] = ["VGND", "VNB"];
 
-pub const CELLS: [CellSpec; 3] = [
+pub const CELLS: [CellSpec; 4] = [
     CellSpec {
         name: "alrow__inv_1",
         inputs: &["A"],
@@ -54,6 +54,26 @@ pub const CELLS: [CellSpec; 3] = [
                 sense: Sense::Negative,
                 side_states: &[&[]],
             }],
+        }],
+    },
+    CellSpec {
+        name: "alrow__nand2_1",
+        inputs: &["A", "B"],
+        outputs: &[Output {
+            name: "Y",
+            function: "!(A&B)",
+            arcs: &[
+                Arc {
+                    from: "A",
+                    sense: Sense::Negative,
+                    side_states: &[&[("B", true)]],
+                },
+                Arc {
+                    from: "B",
+                    sense: Sense::Negative,
+                    side_states: &[&[("A", true)]],
+                },
+            ],
         }],
     },
     CellSpec {

@@ -1,0 +1,175 @@
+use crate::builders::{bounds, clear_of_rails, licon_column, signal_pin};
+use crate::inv::Sizing;
+use crate::template::{body_pins, frame, implants};
+use crate::CellError;
+use geometry::{Cell, CellClass, Direction, Point, Rect};
+use sky130::layers::*;
+use sky130::{Device, KitRules, Template};
+
+/// alrow__nand2_1: from the nand2 sizing study in the datasheet.
+pub const NAND2_1: Sizing = Sizing {
+    n_width: 840,
+    n_length: 500,
+    p_width: 1650,
+    p_length: 150,
+};
+
+/// Two nfets in series, Y then A then B then VGND from the left, under two
+/// pfets that share Y between them. Each input has one poly line through
+/// both bands, with its contact on the track below the well edge. Y leaves
+/// the pfets' middle contact straight down between the input contacts and
+/// turns left over the nfet gates to the stack's Y contact.
+pub fn nand2(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Result<Cell, CellError> {
+    let fits = |ok: bool, what: &str| {
+        if ok {
+            Ok(())
+        } else {
+            Err(CellError::DoesNotFit {
+                cell: name.into(),
+                what: what.into(),
+            })
+        }
+    };
+    fits(size.n_width >= Device::NfetLvt.min_width(), "nfet narrower than its model")?;
+    fits(size.p_width >= Device::Pfet.min_width(), "pfet narrower than its model")?;
+    let half = kit.licon_size / 2;
+
+    // input contacts on the last track below the well edge
+    let track = (t.well_edge - t.track_offset) / t.track_pitch;
+    let y_in = t.track_y(track);
+    let in_li_y0 = y_in - half - kit.li_encl_licon_one;
+    let in_li_y1 = y_in + half + kit.li_encl_licon_one;
+
+    // bands, as in the inverter
+    let n_top = (t.ndiff_top(kit))
+        .min(y_in - half - kit.polylicon_space_diff)
+        .min(in_li_y0 - kit.li_space + kit.diff_encl_licon);
+    let n_bottom = n_top - size.n_width;
+    let p_bottom = (t.pdiff_bottom(kit))
+        .max(y_in + half + kit.polylicon_space_pdiff)
+        .max(in_li_y1 + kit.li_space - kit.diff_encl_licon);
+    let p_top = p_bottom + size.p_width;
+    fits(n_bottom >= t.diff_bottom(kit), "nfet too wide for its band")?;
+    fits(p_top <= t.diff_top(kit), "pfet too wide for its band")?;
+
+    // nfet stack columns
+    let n_y_x0 = t.diff_keepout + kit.diff_encl_licon_one;
+    let a_x0 = n_y_x0 + kit.licon_size + kit.licon_space_gate;
+    let a_x1 = a_x0 + size.n_length;
+    let b_x0 = a_x1 + kit.poly_space;
+    let b_x1 = b_x0 + size.n_length;
+    let n_gnd_x0 = b_x1 + kit.licon_space_gate;
+    let n_diff_x1 = n_gnd_x0 + kit.licon_size + kit.diff_encl_licon_one;
+
+    // pfets: A at the right of its line, B at the left of its line
+    let pa_x0 = a_x1 - size.p_length;
+    let p_y_x0 = a_x1 + kit.licon_space_gate;
+    let pb_x0 = p_y_x0 + kit.licon_size + kit.licon_space_gate;
+    let pb_x1 = pb_x0 + size.p_length;
+    fits(pb_x1 <= b_x1, "pfet B leaves its poly line")?;
+    let p_left_x0 = pa_x0 - kit.licon_space_gate - kit.licon_size;
+    let p_right_x0 = pb_x1 + kit.licon_space_gate;
+    let p_diff_x0 = p_left_x0 - kit.diff_encl_licon_one;
+    let p_diff_x1 = p_right_x0 + kit.licon_size + kit.diff_encl_licon_one;
+    fits(p_diff_x0 >= t.diff_keepout, "pfet A leaves the cell")?;
+
+    // input columns: A on its line, B the first column clear of Y's strip
+    let y_strip_x1 = p_y_x0 + kit.licon_size;
+    let columns = |from: i64| (0..).map(|j| t.column_x(j)).filter(move |x| *x >= from);
+    let a_column = columns(0)
+        .take_while(|x| x + half + kit.li_space <= p_y_x0)
+        .last()
+        .ok_or_else(|| CellError::DoesNotFit {
+            cell: name.into(),
+            what: "no column for A".into(),
+        })?;
+    let b_column = columns(y_strip_x1 + kit.li_space + half).next().expect("columns grow");
+    let a_pad = Rect::centred(Point::new(a_column, y_in), kit.licon_size, kit.licon_size)
+        .grow(kit.poly_encl_licon, kit.poly_encl_licon_one);
+    let b_pad = Rect::centred(Point::new(b_column, y_in), kit.licon_size, kit.licon_size)
+        .grow(kit.poly_encl_licon, kit.poly_encl_licon_one);
+    fits(a_pad.x1 > a_x0 && a_pad.x0 < a_x1, "A contact misses its gate")?;
+    fits(b_pad.x0 < b_x1 && b_pad.x1 > b_x0, "B contact misses its gate")?;
+    fits(b_pad.x0 - a_x1 >= kit.poly_space && b_pad.x0 - a_pad.x1 >= kit.poly_space, "input pads break poly.2")?;
+    let b_npc = Rect::centred(Point::new(b_column, y_in), kit.licon_size, kit.licon_size)
+        .grow(kit.npc_encl_polylicon, kit.npc_encl_polylicon);
+
+    let reach = (n_diff_x1.max(p_diff_x1) + t.diff_keepout)
+        .max(b_pad.x1 + t.poly_keepout)
+        .max(b_npc.x1 + t.npc_keepout)
+        .max(b_column + half + t.li_keepout);
+    let sites = (reach + t.site_width - 1) / t.site_width;
+    let mut cell = frame(name, CellClass::Core, sites, kit, t);
+    implants(&mut cell, t);
+
+    // diffusion
+    cell.add(DIFF, Rect::new(t.diff_keepout, n_bottom, n_diff_x1, n_top));
+    cell.add(DIFF, Rect::new(p_diff_x0, p_bottom, p_diff_x1, p_top));
+
+    // poly lines with their input contacts
+    let bottom = n_bottom - kit.poly_endcap;
+    let top = p_top + kit.poly_endcap;
+    cell.add(POLY, Rect::new(a_x0, bottom, a_x1, a_pad.y1));
+    cell.add(POLY, a_pad);
+    cell.add(POLY, Rect::new(pa_x0, a_pad.y0, a_x1, top));
+    cell.add(POLY, Rect::new(b_x0, bottom, b_x1, b_pad.y1));
+    cell.add(POLY, b_pad);
+    cell.add(POLY, Rect::new(pb_x0, b_pad.y0, pb_x1, top));
+    for column in [a_column, b_column] {
+        let contact = Rect::centred(Point::new(column, y_in), kit.licon_size, kit.licon_size);
+        cell.add(LICON, contact);
+        cell.add(NPC, contact.grow(kit.npc_encl_polylicon, kit.npc_encl_polylicon));
+    }
+
+    // diffusion contacts
+    let n_y = clear_of_rails(kit, t, licon_column(kit, n_y_x0, n_bottom, n_top, kit.diff_encl_licon));
+    let n_gnd = licon_column(kit, n_gnd_x0, n_bottom, n_top, kit.diff_encl_licon);
+    let p_left = licon_column(kit, p_left_x0, p_bottom, p_top, kit.diff_encl_licon);
+    let p_y = clear_of_rails(kit, t, licon_column(kit, p_y_x0, p_bottom, p_top, kit.diff_encl_licon));
+    let p_right = licon_column(kit, p_right_x0, p_bottom, p_top, kit.diff_encl_licon);
+    for contacts in [&n_y, &n_gnd, &p_left, &p_y, &p_right] {
+        fits(!contacts.is_empty(), "no room for a diffusion contact")?;
+        for c in contacts.iter() {
+            cell.add(LICON, *c);
+        }
+    }
+
+    // rails
+    let gnd = bounds(&n_gnd).grow(kit.li_encl_licon_one, 0);
+    cell.add(LI1, Rect::new(gnd.x0, -t.rail_li_half, gnd.x1, gnd.y1));
+    for column in [&p_left, &p_right] {
+        let strip = bounds(column).grow(kit.li_encl_licon_one, 0);
+        cell.add(LI1, Rect::new(strip.x0, strip.y0, strip.x1, t.height + t.rail_li_half));
+    }
+
+    // Y: down from the pfets, across over the nfet gates, into the stack
+    let turn_y1 = in_li_y0 - kit.li_space;
+    let label_track = (0..track).rev().map(|k| t.track_y(k)).find(|y| y + half <= turn_y1).expect("a track below");
+    let turn_y0 = label_track - half;
+    let n_strip = bounds(&n_y).grow(kit.li_encl_licon_one, 0);
+    let pfet_drains = bounds(&p_y);
+    let y_rects = [
+        Rect::new(p_y_x0, turn_y0, y_strip_x1, pfet_drains.y1 + kit.li_encl_licon_one),
+        Rect::new(n_strip.x0, turn_y0, y_strip_x1, turn_y1),
+        Rect::new(n_strip.x0, n_strip.y0.min(turn_y0), n_strip.x1, turn_y1),
+    ];
+    fits(gnd.x0 - y_strip_x1 >= kit.li_space || gnd.y1 + kit.li_space <= turn_y0, "Y too near the VGND strip")?;
+    for r in &y_rects[1..] {
+        cell.add(LI1, *r);
+    }
+    let y_label = Point::new(a_column, label_track);
+    signal_pin(&mut cell, "Y", Direction::Output, y_rects[0], y_label);
+    if let Some(pin) = cell.pins.last_mut() {
+        pin.rects.extend_from_slice(&y_rects[1..]);
+        pin.label_at = y_label;
+    }
+
+    // inputs
+    let a_rect = Rect::new(a_column - half, in_li_y0, a_column + half, in_li_y1);
+    let b_rect = Rect::new(b_column - half, in_li_y0, b_column + half, in_li_y1);
+    fits(a_rect.area() >= kit.li_area, "input pin under li.6")?;
+    signal_pin(&mut cell, "A", Direction::Input, a_rect, Point::new(a_column, y_in));
+    signal_pin(&mut cell, "B", Direction::Input, b_rect, Point::new(b_column, y_in));
+    body_pins(&mut cell, t);
+    Ok(cell)
+}

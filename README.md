@@ -20,22 +20,26 @@ Cells drawn so far:
 | cell | function | width (sites) | LEF class |
 |---|---|---|---|
 | alrow__inv_1 | Y = !A | 3 | CORE |
+| alrow__tiehi_1 | HI = 1 | 3 | CORE |
+| alrow__tielo_1 | LO = 0 | 3 | CORE |
 | alrow__tap_1 | ntap on VPWR, ptap on VGND | 1 | CORE WELLTAP |
 | alrow__fill_1 | filler | 1 | CORE SPACER |
 | alrow__fill_2 | filler | 2 | CORE SPACER |
 
-Row cells have no taps of their own. OpenROAD's tapcell places alrow__tap_1 with `-distance 14.54`, which keeps every diffusion within the 15 um of the latch-up rules. The template is described in doc/template.rst, the cell sizing in doc/datasheet.rst and the project's record of the plan's design review in doc/design_review.rst. Everything that is not built or not met yet is listed, with its reason, in signoff/pending.
+Every cell has GDS, a Magic .mag, LEF, a CDL schematic and a Verilog model. The cells with outputs also have Liberty at tt_025C_0v50, ss_n40C_0v50 and ff_085C_0v50 (lib/), characterised by `alrow char` on the netlists that `signoff extract` writes.
+
+Row cells have no taps of their own. OpenROAD's tapcell places alrow__tap_1 with `-distance 14.54`, which keeps every diffusion within the 15 um of the latch-up rules. The template is described in doc/template.rst, the cell sizing and figures in doc/datasheet.rst, the project's record of the plan's design review in doc/design_review.rst and the CI step times in doc/ci_budget.rst. Everything that is not built or not met yet is listed, with its reason, in signoff/pending.
 
 ## Build and test
 
 On a fresh machine of the project's kind (SKY130 under `$PDK_ROOT`, Rust, ngspice, Magic, Netgen and KLayout):
 
 ```sh
-scripts/install.sh && make        # install what is missing, then draw and extract every cell
-make test                         # cargo tests, then signoff run on the fresh build
+scripts/install.sh && make        # install what is missing, then draw, extract and characterise every cell
+make test                         # unit tests, the .mag read-back, then signoff run on the fresh build
 ```
 
-`make` draws every cell into build/gds and build/lef and writes the extracted netlists to build/extracted. `make lef` refreshes the committed LEF in lef/ from the build. CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
+`make` draws every cell into build/gds, build/mag and build/lef, writes the extracted netlists to build/extracted, and characterises them into build/lib and build/verilog. `make views` stops before characterisation. `make lef` and `make lib` copy the fresh LEF, Liberty and Verilog models over the committed ones, which signoff compares with the build in every run. CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
 
 ## Sign-off
 
