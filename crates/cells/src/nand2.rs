@@ -73,26 +73,28 @@ pub fn nand2(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Result<C
     let p_diff_x1 = p_right_x0 + kit.licon_size + kit.diff_encl_licon_one;
     fits(p_diff_x0 >= t.diff_keepout, "pfet A leaves the cell")?;
 
-    // input columns: A on its line, B the first column clear of Y's strip
+    // Input contacts sit as close to Y's strip as li.3 allows, and each
+    // input's li1 reaches sideways to the nearest column for its mcon.
     let y_strip_x1 = p_y_x0 + kit.licon_size;
-    let columns = |from: i64| (0..).map(|j| t.column_x(j)).filter(move |x| *x >= from);
-    let a_column = columns(0)
-        .take_while(|x| x + half + kit.li_space <= p_y_x0)
+    let a_contact = Rect::new(p_y_x0 - kit.li_space - kit.licon_size, y_in - half, p_y_x0 - kit.li_space, y_in + half);
+    let b_contact = Rect::new(y_strip_x1 + kit.li_space, y_in - half, y_strip_x1 + kit.li_space + kit.licon_size, y_in + half);
+    let a_column = (0..)
+        .map(|j| t.column_x(j))
+        .take_while(|x| x + half <= a_contact.x1)
         .last()
         .ok_or_else(|| CellError::DoesNotFit {
             cell: name.into(),
             what: "no column for A".into(),
         })?;
-    let b_column = columns(y_strip_x1 + kit.li_space + half).next().expect("columns grow");
-    let a_pad = Rect::centred(Point::new(a_column, y_in), kit.licon_size, kit.licon_size)
-        .grow(kit.poly_encl_licon, kit.poly_encl_licon_one);
-    let b_pad = Rect::centred(Point::new(b_column, y_in), kit.licon_size, kit.licon_size)
-        .grow(kit.poly_encl_licon, kit.poly_encl_licon_one);
+    let b_column = (0..).map(|j| t.column_x(j)).find(|x| x - half >= b_contact.x0).expect("columns grow");
+    let a_pad = a_contact.grow(kit.poly_encl_licon, kit.poly_encl_licon_one);
+    let b_pad = b_contact.grow(kit.poly_encl_licon, kit.poly_encl_licon_one);
     fits(a_pad.x1 > a_x0 && a_pad.x0 < a_x1, "A contact misses its gate")?;
     fits(b_pad.x0 < b_x1 && b_pad.x1 > b_x0, "B contact misses its gate")?;
+    fits(a_pad.x0 >= t.poly_keepout, "A contact leaves the cell")?;
     fits(b_pad.x0 - a_x1 >= kit.poly_space && b_pad.x0 - a_pad.x1 >= kit.poly_space, "input pads break poly.2")?;
-    let b_npc = Rect::centred(Point::new(b_column, y_in), kit.licon_size, kit.licon_size)
-        .grow(kit.npc_encl_polylicon, kit.npc_encl_polylicon);
+    fits(b_x0 - a_pad.x1 >= kit.poly_space, "A pad too near line B")?;
+    let b_npc = b_contact.grow(kit.npc_encl_polylicon, kit.npc_encl_polylicon);
 
     let reach = (n_diff_x1.max(p_diff_x1) + t.diff_keepout)
         .max(b_pad.x1 + t.poly_keepout)
@@ -115,8 +117,7 @@ pub fn nand2(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Result<C
     cell.add(POLY, Rect::new(b_x0, bottom, b_x1, b_pad.y1));
     cell.add(POLY, b_pad);
     cell.add(POLY, Rect::new(pb_x0, b_pad.y0, pb_x1, top));
-    for column in [a_column, b_column] {
-        let contact = Rect::centred(Point::new(column, y_in), kit.licon_size, kit.licon_size);
+    for contact in [a_contact, b_contact] {
         cell.add(LICON, contact);
         cell.add(NPC, contact.grow(kit.npc_encl_polylicon, kit.npc_encl_polylicon));
     }
@@ -165,11 +166,54 @@ pub fn nand2(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Result<C
     }
 
     // inputs
-    let a_rect = Rect::new(a_column - half, in_li_y0, a_column + half, in_li_y1);
-    let b_rect = Rect::new(b_column - half, in_li_y0, b_column + half, in_li_y1);
+    let a_rect = Rect::new((a_column - half).min(a_contact.x0), in_li_y0, a_contact.x1, in_li_y1);
+    let b_rect = Rect::new(b_contact.x0, in_li_y0, (b_column + half).max(b_contact.x1), in_li_y1);
     fits(a_rect.area() >= kit.li_area, "input pin under li.6")?;
     signal_pin(&mut cell, "A", Direction::Input, a_rect, Point::new(a_column, y_in));
     signal_pin(&mut cell, "B", Direction::Input, b_rect, Point::new(b_column, y_in));
     body_pins(&mut cell, t);
     Ok(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use sky130::{ALROW12, SKY130};
+
+    const SHORTEST_LINE: i64 = 220;
+
+    fn with(change: impl Fn(&mut Sizing)) -> Result<Cell, CellError> {
+        let mut s = NAND2_1;
+        change(&mut s);
+        nand2("alrow__nand2_test", s, &SKY130, &ALROW12)
+    }
+
+    #[test]
+    fn widest_devices_that_fit_their_bands() {
+        assert!(with(|s| s.n_width = 1340).is_ok());
+        assert!(with(|s| s.n_width = 1345).is_err());
+        assert!(with(|s| s.p_width = 1655).is_ok());
+        assert!(with(|s| s.p_width = 1660).is_err());
+    }
+
+    #[test]
+    fn shortest_nfet_line_that_fits() {
+        // pfet B sits 280 nm right of line A's end, inside line B, which
+        // starts 210 nm right of it, so line B must be 220 nm long at least.
+        let shortest = (150..=1000)
+            .step_by(5)
+            .find(|l| with(|s| s.n_length = *l).is_ok())
+            .unwrap();
+        assert_eq!(shortest, SHORTEST_LINE);
+        let err = with(|s| s.n_length = SHORTEST_LINE - 5).unwrap_err().to_string();
+        assert!(err.contains("alrow__nand2_test"), "{err}");
+    }
+
+    #[test]
+    fn y_pin_covers_both_stacks() {
+        let cell = with(|_| {}).unwrap();
+        let y = cell.pin("Y").unwrap();
+        assert_eq!(y.rects.len(), 3);
+        assert!(y.rects.iter().any(|r| r.contains(y.label_at)));
+    }
 }

@@ -164,3 +164,30 @@ pub fn tie(name: &str, kind: Tie, size: Sizing, kit: &KitRules, t: &Template) ->
     body_pins(&mut cell, t);
     Ok(cell)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use sky130::{ALROW12, SKY130};
+
+    #[test]
+    fn each_tie_has_its_one_output() {
+        let hi = tie("hi", Tie::High, TIE_1, &SKY130, &ALROW12).unwrap();
+        let lo = tie("lo", Tie::Low, TIE_1, &SKY130, &ALROW12).unwrap();
+        assert!(hi.pin("HI").is_some() && hi.pin("LO").is_none());
+        assert!(lo.pin("LO").is_some() && lo.pin("HI").is_none());
+        assert_eq!(hi.shapes.len(), lo.shapes.len());
+    }
+
+    #[test]
+    fn devices_too_wide_for_the_gate_contacts_fail() {
+        let mut size = TIE_1;
+        size.n_width = 1340;
+        assert!(tie("wide", Tie::High, size, &SKY130, &ALROW12).is_ok());
+        size.p_width = 1400;
+        let err = tie("wide", Tie::High, size, &SKY130, &ALROW12).unwrap_err().to_string();
+        assert!(err.contains("no room for the pfet gate contact"), "{err}");
+        size.n_width = 415;
+        assert!(tie("narrow", Tie::High, size, &SKY130, &ALROW12).is_err());
+    }
+}
