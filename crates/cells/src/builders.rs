@@ -46,3 +46,71 @@ pub fn signal_pin(cell: &mut Cell, name: &str, direction: Direction, rect: Rect,
         label_at,
     });
 }
+
+/// An error naming the cell where a drawing rule of its own is not met.
+pub fn require(cell: &str, ok: bool, what: &str) -> Result<(), crate::CellError> {
+    if ok {
+        Ok(())
+    } else {
+        Err(crate::CellError::DoesNotFit {
+            cell: cell.into(),
+            what: what.into(),
+        })
+    }
+}
+
+/// Both devices at least as wide as their models allow.
+pub fn require_models(cell: &str, size: &crate::inv::Sizing) -> Result<(), crate::CellError> {
+    use sky130::Device;
+    require(cell, size.n_width >= Device::NfetLvt.min_width(), "nfet narrower than its model")?;
+    require(cell, size.p_width >= Device::Pfet.min_width(), "pfet narrower than its model")?;
+    require(cell, size.n_length >= Device::NfetLvt.min_length(), "nfet shorter than poly.1a")?;
+    require(cell, size.p_length >= Device::Pfet.min_length(), "pfet shorter than poly.1a")
+}
+
+/// Diffusion bands of a cell whose input contacts sit on the last track
+/// below the well edge: the contacts' li1 and licon.14 and licon.9 keep the
+/// nfets below them and the pfets above.
+#[derive(Debug, Clone, Copy)]
+pub struct GapBands {
+    pub y_in: i64,
+    pub in_li_y0: i64,
+    pub in_li_y1: i64,
+    pub n_bottom: i64,
+    pub n_top: i64,
+    pub p_bottom: i64,
+    pub p_top: i64,
+}
+
+pub fn gap_bands(
+    cell: &str,
+    size: &crate::inv::Sizing,
+    kit: &KitRules,
+    t: &sky130::Template,
+) -> Result<GapBands, crate::CellError> {
+    let half = kit.licon_size / 2;
+    let track = (t.well_edge - t.track_offset) / t.track_pitch;
+    let y_in = t.track_y(track);
+    let in_li_y0 = y_in - half - kit.li_encl_licon_one;
+    let in_li_y1 = y_in + half + kit.li_encl_licon_one;
+    let n_top = (t.ndiff_top(kit))
+        .min(y_in - half - kit.polylicon_space_diff)
+        .min(in_li_y0 - kit.li_space + kit.diff_encl_licon);
+    let p_bottom = (t.pdiff_bottom(kit))
+        .max(y_in + half + kit.polylicon_space_pdiff)
+        .max(in_li_y1 + kit.li_space - kit.diff_encl_licon);
+    let bands = GapBands {
+        y_in,
+        in_li_y0,
+        in_li_y1,
+        n_bottom: n_top - size.n_width,
+        n_top,
+        p_bottom,
+        p_top: p_bottom + size.p_width,
+    };
+    require(cell, bands.n_bottom >= t.diff_bottom(kit), "nfet too wide for its band")?;
+    require(cell, bands.p_top <= t.diff_top(kit), "pfet too wide for its band")?;
+    require(cell, t.well_edge >= n_top + kit.lvtn_encl_gate, "lvtn does not cover the nfet")?;
+    require(cell, p_bottom - t.well_edge >= kit.lvtn_space_gate, "lvtn too near the pfet")?;
+    Ok(bands)
+}

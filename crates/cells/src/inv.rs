@@ -1,9 +1,9 @@
-use crate::builders::{bounds, clear_of_rails, licon_column, signal_pin};
+use crate::builders::{bounds, clear_of_rails, gap_bands, licon_column, require, require_models, signal_pin, GapBands};
 use crate::template::{body_pins, frame, implants};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
 use sky130::layers::*;
-use sky130::{Device, KitRules, Template};
+use sky130::{KitRules, Template};
 
 /// Device sizes of an inverter in nm, as chosen in the datasheet.
 #[derive(Debug, Clone, Copy)]
@@ -27,41 +27,18 @@ pub const INV_1: Sizing = Sizing {
 /// so the two drains share one li1 column for Y, and the sources run to the
 /// rails on li1 with their licon enclosure taken sideways.
 pub fn inverter(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Result<Cell, CellError> {
-    let fits = |ok: bool, what: &str| {
-        if ok {
-            Ok(())
-        } else {
-            Err(CellError::DoesNotFit {
-                cell: name.into(),
-                what: what.into(),
-            })
-        }
-    };
-    fits(size.n_width >= Device::NfetLvt.min_width(), "nfet narrower than its model")?;
-    fits(size.p_width >= Device::Pfet.min_width(), "pfet narrower than its model")?;
-    fits(size.n_length >= Device::NfetLvt.min_length(), "nfet shorter than poly.1a")?;
-    fits(size.p_length >= Device::Pfet.min_length(), "pfet shorter than poly.1a")?;
-
-    // input contact on the last track below the well edge
-    let track = (t.well_edge - t.track_offset) / t.track_pitch;
-    let y_in = t.track_y(track);
+    let fits = |ok: bool, what: &str| require(name, ok, what);
+    require_models(name, &size)?;
     let half = kit.licon_size / 2;
-    let a_li_y0 = y_in - half - kit.li_encl_licon_one;
-    let a_li_y1 = y_in + half + kit.li_encl_licon_one;
-
-    // bands: the source li1 strips keep li.3 from the input pin
-    let n_top = (t.ndiff_top(kit))
-        .min(y_in - half - kit.polylicon_space_diff)
-        .min(a_li_y0 - kit.li_space + kit.diff_encl_licon);
-    let n_bottom = n_top - size.n_width;
-    let p_bottom = (t.pdiff_bottom(kit))
-        .max(y_in + half + kit.polylicon_space_pdiff)
-        .max(a_li_y1 + kit.li_space - kit.diff_encl_licon);
-    let p_top = p_bottom + size.p_width;
-    fits(n_bottom >= t.diff_bottom(kit), "nfet too wide for its band")?;
-    fits(p_top <= t.diff_top(kit), "pfet too wide for its band")?;
-    fits(t.well_edge >= n_top + kit.lvtn_encl_gate, "lvtn does not cover the nfet")?;
-    fits(p_bottom - t.well_edge >= kit.lvtn_space_gate, "lvtn too near the pfet")?;
+    let GapBands {
+        y_in,
+        in_li_y0: a_li_y0,
+        in_li_y1: a_li_y1,
+        n_bottom,
+        n_top,
+        p_bottom,
+        p_top,
+    } = gap_bands(name, &size, kit, t)?;
 
     // columns from the left edge
     let n_source_x0 = t.diff_keepout + kit.diff_encl_licon_one;

@@ -1,10 +1,10 @@
-use crate::builders::{bounds, clear_of_rails, licon_column, signal_pin};
+use crate::builders::{bounds, clear_of_rails, gap_bands, licon_column, require, require_models, signal_pin, GapBands};
 use crate::inv::Sizing;
 use crate::template::{body_pins, frame, implants};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
 use sky130::layers::*;
-use sky130::{Device, KitRules, Template};
+use sky130::{KitRules, Template};
 
 /// alrow__nand2_1: from the nand2 sizing study in the datasheet.
 pub const NAND2_1: Sizing = Sizing {
@@ -20,37 +20,19 @@ pub const NAND2_1: Sizing = Sizing {
 /// the pfets' middle contact straight down between the input contacts and
 /// turns left over the nfet gates to the stack's Y contact.
 pub fn nand2(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Result<Cell, CellError> {
-    let fits = |ok: bool, what: &str| {
-        if ok {
-            Ok(())
-        } else {
-            Err(CellError::DoesNotFit {
-                cell: name.into(),
-                what: what.into(),
-            })
-        }
-    };
-    fits(size.n_width >= Device::NfetLvt.min_width(), "nfet narrower than its model")?;
-    fits(size.p_width >= Device::Pfet.min_width(), "pfet narrower than its model")?;
+    let fits = |ok: bool, what: &str| require(name, ok, what);
+    require_models(name, &size)?;
     let half = kit.licon_size / 2;
-
-    // input contacts on the last track below the well edge
+    let GapBands {
+        y_in,
+        in_li_y0,
+        in_li_y1,
+        n_bottom,
+        n_top,
+        p_bottom,
+        p_top,
+    } = gap_bands(name, &size, kit, t)?;
     let track = (t.well_edge - t.track_offset) / t.track_pitch;
-    let y_in = t.track_y(track);
-    let in_li_y0 = y_in - half - kit.li_encl_licon_one;
-    let in_li_y1 = y_in + half + kit.li_encl_licon_one;
-
-    // bands, as in the inverter
-    let n_top = (t.ndiff_top(kit))
-        .min(y_in - half - kit.polylicon_space_diff)
-        .min(in_li_y0 - kit.li_space + kit.diff_encl_licon);
-    let n_bottom = n_top - size.n_width;
-    let p_bottom = (t.pdiff_bottom(kit))
-        .max(y_in + half + kit.polylicon_space_pdiff)
-        .max(in_li_y1 + kit.li_space - kit.diff_encl_licon);
-    let p_top = p_bottom + size.p_width;
-    fits(n_bottom >= t.diff_bottom(kit), "nfet too wide for its band")?;
-    fits(p_top <= t.diff_top(kit), "pfet too wide for its band")?;
 
     // nfet stack columns
     let n_y_x0 = t.diff_keepout + kit.diff_encl_licon_one;

@@ -1,10 +1,10 @@
-use crate::builders::{bounds, clear_of_rails, licon_column, signal_pin};
+use crate::builders::{bounds, clear_of_rails, licon_column, require, require_models, signal_pin};
 use crate::inv::Sizing;
 use crate::template::{body_pins, frame, implants};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
 use sky130::layers::*;
-use sky130::{Device, KitRules, Template};
+use sky130::{KitRules, Template};
 
 /// Which rail the output is tied to.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -29,18 +29,8 @@ pub const TIE_1: Sizing = Sizing {
 /// the pfet gate, so the same drawing is tiehi (output on the left strip)
 /// and tielo (output on the right strip).
 pub fn tie(name: &str, kind: Tie, size: Sizing, kit: &KitRules, t: &Template) -> Result<Cell, CellError> {
-    let fits = |ok: bool, what: &str| {
-        if ok {
-            Ok(())
-        } else {
-            Err(CellError::DoesNotFit {
-                cell: name.into(),
-                what: what.into(),
-            })
-        }
-    };
-    fits(size.n_width >= Device::NfetLvt.min_width(), "nfet narrower than its model")?;
-    fits(size.p_width >= Device::Pfet.min_width(), "pfet narrower than its model")?;
+    let fits = |ok: bool, what: &str| require(name, ok, what);
+    require_models(name, &size)?;
     let half = kit.licon_size / 2;
 
     // bands at the cell's outer edges
