@@ -20,7 +20,7 @@ if ! "$python" -c 'import klayout.db' 2>/dev/null; then
 fi
 
 command -v signoff >/dev/null || { echo "install: the signoff command is not on PATH" >&2; exit 1; }
-[ -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ] || {
+[ -f "${PDK_ROOT:?PDK_ROOT must name the folder of the kits}/sky130A/libs.tech/combined/sky130.lib.spice" ] || {
   echo "install: no sky130A kit under PDK_ROOT" >&2
   exit 1
 }

@@ -84,7 +84,9 @@ def magic_gds(mag_folder, cell, work):
         out.unlink()
     script = work / f"{cell}.tcl"
     script.write_text(MAGIC_SCRIPT.format(folder=mag_folder.resolve(), cell=cell, out=out.resolve()))
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    if "PDK_ROOT" not in os.environ:
+        return None, "PDK_ROOT is not set"
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script.resolve())],
         stdin=subprocess.DEVNULL,

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -23,12 +24,13 @@ class MagReadback(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder, ignore_errors=True)
 
-    def run_readback(self):
+    def run_readback(self, env=None):
         return subprocess.run(
             [sys.executable, str(SCRIPT), CELL, "--mag", "mag", "--gds", "gds", "--work", "work"],
             cwd=self.folder,
             capture_output=True,
             text=True,
+            env=env,
         )
 
     def test_clean_copy_passes(self):
@@ -57,6 +59,12 @@ class MagReadback(unittest.TestCase):
         result = self.run_readback()
         self.assertEqual(result.returncode, 1)
         self.assertIn("missing", result.stdout)
+
+    def test_missing_kit_fails(self):
+        env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+        result = self.run_readback(env)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("PDK_ROOT is not set", result.stdout)
 
     def test_magic_error_fails(self):
         self.mag.write_text(self.mag.read_text().replace("tech sky130A", "tech nokit"))

@@ -56,6 +56,8 @@ enum Error {
     Magic(#[from] sky130::magic::MagicError),
     #[error("{0}")]
     Mag(String),
+    #[error("{0} is not set: it must name the folder of the sky130A kit")]
+    Env(&'static str),
     #[error("cell {0}: no .SUBCKT line in {1}")]
     Ports(String, PathBuf),
 }
@@ -146,7 +148,7 @@ fn characterise(cell_names: &[String], corners: &[String], jobs: usize, out: &Pa
         let cell = cells::draw(name, &kit, &template)?;
         areas.push((name.clone(), (cell.width * cell.height) as f64 * 1e-6));
     }
-    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    let pdk = std::env::var("PDK_ROOT").map_err(|_| Error::Env("PDK_ROOT"))?;
     let options = char::Options {
         cells: cell_names,
         corners,

@@ -13,7 +13,7 @@ fn scratch(tag: &str) -> PathBuf {
 }
 
 fn options(out: &Path, simulator: PathBuf, corner: &str) -> Options {
-    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set");
     Options {
         cells: vec!["alrow__inv_1".into()],
         corners: vec![corner.into()],

@@ -12,7 +12,7 @@ fn netlist() -> PathBuf {
 }
 
 fn kit() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())).join("sky130A/libs.tech")
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set")).join("sky130A/libs.tech")
 }
 
 fn models() -> PathBuf {
