@@ -483,6 +483,30 @@ mod tests {
     }
 
     #[test]
+    fn one_site_implant_and_contacts() {
+        let mut t = with("well_overhang=235");
+        t.set("site_width=380").unwrap();
+        assert_eq!(rule_of(&t), None);
+        t.set("site_width=375").unwrap();
+        assert_eq!(rule_of(&t), Some("nsd.1"));
+    }
+
+    #[test]
+    fn rows_must_be_twelve_tracks() {
+        assert_eq!(rule_of(&with("height=4420")), Some("template"));
+        assert_eq!(rule_of(&with("track_offset=165")), Some("template"));
+    }
+
+    #[test]
+    fn derived_values_follow_their_rules() {
+        let t = &ALROW12;
+        assert_eq!(t.well_edge - t.ndiff_top(&SKY130), SKY130.ndiff_space_nwell);
+        assert_eq!(t.pdiff_bottom(&SKY130) - t.well_edge, SKY130.nwell_encl_pdiff);
+        assert_eq!(t.diff_bottom(&SKY130), t.poly_keepout + SKY130.poly_endcap);
+        assert!(t.tap_distance + t.site_width <= SKY130.latchup_tap_distance);
+    }
+
+    #[test]
     fn tap_distance_at_and_past_lu() {
         assert_eq!(rule_of(&with("tap_distance=14540")), None);
         assert_eq!(rule_of(&with("tap_distance=14545")), Some("LU.2"));
