@@ -127,3 +127,16 @@ fn sizing_that_does_not_fit_names_the_cell() {
     // a well edge this low leaves the inverter's nfet no room
     fails_cleanly("band", &["alrow__inv_1", "--set", "well_edge=1100"], &["alrow__inv_1"]);
 }
+
+#[test]
+fn char_with_an_unknown_corner_fails_cleanly() {
+    let out = out_dir("charnokit");
+    let result = Command::new(env!("CARGO_BIN_EXE_alrow"))
+        .args(["char", "--corner", "nokit", "--out"])
+        .arg(&out)
+        .output()
+        .unwrap();
+    assert!(!result.status.success());
+    assert!(String::from_utf8_lossy(&result.stderr).contains("unknown corner nokit"));
+    assert!(files_under(&out.join("lib")).is_empty());
+}
