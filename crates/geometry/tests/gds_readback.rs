@@ -2,22 +2,11 @@ use geometry::{gds, Cell, CellClass, Direction, Layer, Pin, PinUse, Point, Rect}
 use std::path::PathBuf;
 use std::process::Command;
 
-const LI: Layer = Layer {
-    name: "li1",
-    drawing: Some((67, 20)),
-    pin: Some((67, 16)),
-    label: Some((67, 5)),
-    lef: Some("li1"),
-    routing: true,
-};
-const NW: Layer = Layer {
-    name: "nwell",
-    drawing: Some((64, 20)),
-    pin: None,
-    label: None,
-    lef: None,
-    routing: false,
-};
+mod common;
+
+use common::{drawn, LI};
+
+const NW: Layer = drawn("nwell", (64, 20));
 
 fn sample() -> Cell {
     let mut c = Cell::new("readback_case", CellClass::Core, "alrow12", 920, 4080);

@@ -1,29 +1,10 @@
 use geometry::{lef, Cell, CellClass, Direction, Layer, Pin, PinUse, Point, Rect};
 
-const LI: Layer = Layer {
-    name: "li1",
-    drawing: Some((67, 20)),
-    pin: Some((67, 16)),
-    label: Some((67, 5)),
-    lef: Some("li1"),
-    routing: true,
-};
-const M1: Layer = Layer {
-    name: "met1",
-    drawing: Some((68, 20)),
-    pin: Some((68, 16)),
-    label: Some((68, 5)),
-    lef: Some("met1"),
-    routing: true,
-};
-const POLY: Layer = Layer {
-    name: "poly",
-    drawing: Some((66, 20)),
-    pin: None,
-    label: None,
-    lef: None,
-    routing: false,
-};
+mod common;
+
+use common::{drawn, LI, MET1 as M1};
+
+const POLY: Layer = drawn("poly", (66, 20));
 
 fn case() -> Cell {
     let mut c = Cell::new("lef_case", CellClass::WellTap, "alrow12", 920, 4080);
