@@ -41,6 +41,18 @@ make test                         # unit tests, the .mag read-back, then signoff
 
 `make` draws every cell into build/gds, build/mag and build/lef, writes the extracted netlists to build/extracted, and characterises them into build/lib and build/verilog. `make views` stops before characterisation. `make lef` and `make lib` copy the fresh LEF, Liberty and Verilog models over the committed ones, which signoff compares with the build in every run. CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
 
+## Views
+
+| view | written by | checked by |
+|---|---|---|
+| GDS | `alrow draw` | signoff drc, abutment, lvs, pex, original |
+| .mag | `alrow draw`, with Magic's sky130A device and contact types derived from the drawing | `make readback`: Magic loads it and writes GDS, which must equal ours on nwell, diff, tap, poly, licon1, li1, mcon and met1, and on the implants over diffusion and tap and lvtn over the gates |
+| LEF | `alrow draw`, committed in lef/ | signoff lef, rebuilt |
+| Liberty | `alrow char`, committed in lib/ | signoff liberty, arcs, rebuilt |
+| Verilog | hand-written in cells/, specify lines from `alrow char` | signoff logic, liberty, rebuilt |
+
+Magic grows nsdm, psdm and lvtn back from its own device types when it writes GDS, so the read-back compares those layers only where they decide a device.
+
 ## Sign-off
 
 The project needs the `signoff` command on PATH. `signoff run signoff/alrow.toml` judges every view: DRC, abutment, LVS, extraction, LEF, originality against the kit's cells, logic, Liberty, arcs, the specification rows and the committed views against the rebuilt ones. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which is not a sign-off.
