@@ -4,7 +4,6 @@ ALROW  := target/release/alrow
 CONFIG := signoff/alrow.toml
 TIMED  := scripts/timed
 JOBS   ?= $(shell nproc)
-CELLS  := $(notdir $(wildcard cells/alrow__*))
 
 # one thread for every ngspice run, ours and signoff's
 export OMP_NUM_THREADS := 1
@@ -38,7 +37,7 @@ lib: char
 
 # Magic reads each .mag back and its GDS must equal ours.
 readback: draw
-	$(TIMED) readback python3 scripts/mag_readback.py $(CELLS)
+	$(TIMED) readback python3 scripts/mag_readback.py $$($(ALROW) list)
 
 py-test: views
 	$(TIMED) py-test python3 -m unittest discover -s tests -p 'test_*.py'

@@ -620,3 +620,846 @@ sf_n40C_0v50 --corner fs_n40C_0v50``) found the rising delay at most 1.69
 times its ss value at sf (input slew 25 ns, load 32 fF) and the falling delay
 at most 1.71 times at fs (the same point). Both arcs stay on signoff/pending
 until the routed block is timed at the slowest of the three corners.
+
+alrow__dfxtp_1
+--------------
+
+The flop captures D on the rising edge of CK and drives Q. It is a
+retentive true single-phase-clocked (TSPC) flop with input-aware precharge,
+after section 2 of "Design and Implementation of Low Power D flip flop for
+Embedded Application", which summarises You et al., IEEE TVLSI 29(5), 2021.
+It has 23 devices: the 20 of the reference, a second clocked foot (M18B)
+that we added, and the output inverter. The layout is not drawn yet, so this
+entry covers the schematic only.
+
+While CK is low, N1 follows the inverse of D through DB and M12, and N2 is
+precharged only when it has to be: through M6 and M1 when D = 1, and through
+M6 and the keeper M2 when Q = 1. At the rising edge, a high N1 discharges N2
+through M18 and M17, which turns on M3 and pulls N3 up (Q falls). A low N1
+leaves N2 high, so M4 and M5 pull N3 down (Q rises). While CK is high, N1
+and N2 hold each other through M19, M20, M16 and M17, and N3 is held by M3 or
+by M4 and M5. While CK is low, N3 is held by M7 and M8 (Q = 0) or by M9 and
+M10 (Q = 1). With D held at 0 and Q = 0, no internal node toggles, which is
+the point of the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - CK
+     - input
+     - clock, D is captured on the rising edge
+   * - D
+     - input
+     - data
+   * - Q
+     - output
+     - stored value
+   * - VPWR, VGND
+     - power
+     - 0.5 V supply and ground
+   * - VPB, VNB
+     - well
+     - nwell and substrate, tied by alrow__tap_1
+
+Devices
+~~~~~~~
+
+Every nfet is sky130_fd_pr__nfet_01v8_lvt with body VNB, and every pfet is
+sky130_fd_pr__pfet_01v8 with body VPB and L = 0.15 um. Stack nodes are
+named a to g, except that the node between M4 and M5 is dn, because SPICE
+and LVS read a net d and the pin D as one net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type
+     - W (um)
+     - L (um)
+     - drain, gate, source
+     - why this size
+   * - M11
+     - p
+     - 0.42
+     - 0.15
+     - DB, D, VPWR
+     - minimum, pulls DB up only when D = 0
+   * - M15
+     - n
+     - 0.42
+     - 0.5
+     - DB, D, VGND
+     - pulls DB down against M19 and M12 in series when D rises with Q = 0;
+       at the usual 0.5 um length it wins at fs -40 C and fs 85 C in the
+       nominal runs, so it was not swept
+   * - M12
+     - p
+     - 0.42
+     - 0.15
+     - N1, CK, DB
+     - minimum
+   * - M13
+     - n
+     - 0.42
+     - 0.5
+     - N1, N2, a
+     - the library's usual nfet length (strongest and best matched)
+   * - M14
+     - n
+     - 0.42
+     - 0.5
+     - a, D, VGND
+     - as M13
+   * - M6
+     - p
+     - 0.42
+     - 0.15
+     - b, CK, VPWR
+     - minimum
+   * - M1
+     - p
+     - 0.42
+     - 0.15
+     - N2, DB, b
+     - minimum
+   * - M2
+     - p
+     - 0.42
+     - 0.15
+     - N2, N3, b
+     - minimum
+   * - M19
+     - p
+     - 0.42
+     - 0.15
+     - N1, N2, VPWR
+     - minimum
+   * - M20
+     - p
+     - 0.42
+     - 0.15
+     - N2, N1, VPWR
+     - minimum
+   * - M16
+     - n
+     - 0.42
+     - 0.15
+     - N1, N2, c
+     - holds N1 low and nothing more, so it is made weak: at minimum length
+       the lvt nfet is 50 times weaker at ss and fs -40 C than at 0.5 um,
+       and its gate loads N2 least
+   * - M18B
+     - n
+     - 0.42
+     - 0.15
+     - c, CK, VGND
+     - M16's own foot (added), minimum so that it adds little clock load
+   * - M18
+     - n
+     - 2.68
+     - 0.35
+     - N2, CK, g
+     - two fingers of 1.34 um; wins the race against M16 at sf -40 C, where
+       a short lvt nfet is strong
+   * - M17
+     - n
+     - 2.68
+     - 0.35
+     - g, N1, VGND
+     - as M18
+   * - M3
+     - p
+     - 0.42
+     - 0.15
+     - N3, N2, VPWR
+     - minimum
+   * - M4
+     - n
+     - 0.42
+     - 0.5
+     - N3, CK, dn
+     - usual length
+   * - M5
+     - n
+     - 0.42
+     - 0.15
+     - dn, N2, VGND
+     - minimum length, its weakest at ss and fs, so that an N2 left high by
+       a D pulse cannot pull N3 down at the edge before M18 and M17
+       discharge it (case 1 below)
+   * - M7
+     - p
+     - 0.42
+     - 0.15
+     - e, Q, VPWR
+     - minimum
+   * - M8
+     - p
+     - 0.42
+     - 0.15
+     - N3, CK, e
+     - minimum
+   * - M9
+     - n
+     - 0.42
+     - 0.5
+     - N3, Q, f
+     - usual length
+   * - M10
+     - n
+     - 0.42
+     - 0.5
+     - f, N2, VGND
+     - usual length
+   * - MQP
+     - p
+     - 1.65
+     - 0.15
+     - Q, N3, VPWR
+     - as the pfet of alrow__inv_1, one finger
+   * - MQN
+     - n
+     - 0.42
+     - 0.5
+     - Q, N3, VGND
+     - as the nfet of alrow__inv_1
+
+The gate area is 4.41 um2, of which 2.00 um2 is in M16, M18B, M17 and
+M18.
+
+Changes from the reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We first read the reference with one foot M18 shared by M16 and M17
+(N1 - M16 - c, N2 - M17 - c, c - M18 - VGND). At 0.5 V neither the
+reference's floating-node analysis nor that shared foot holds up.
+
+The reference's floating-node analysis holds that with Q = 0, CK low and
+D = 0 the level of N2 does not matter, because M4 and M14 isolate N3 and N1
+from it. That is true while CK is low, but not at the next rising edge. When
+D rises and falls again while CK is low (case 1), N2 is precharged through
+M1 and then left floating high. At the edge N1 and N2 are both high, so M16
+and M17 race as in a capture of 0 from Q = 1, and meanwhile M4 and M5 pull
+N3 down. At fs -40 C the same happens without any D pulse, because pfet
+leakage through M6, M1 and M2 lifts a floating N2 towards VPWR during a long
+CK-low hold.
+
+With the shared foot, a floating-high N2 also charges c through M17 while
+N1 is high and CK is low, and the rising N1 lifts N2 above VPWR through the
+gate-drain overlap of M17. M17 then starts the race with little gate drive
+while M16 is overdriven, N1 falls first, and the flop captures 1 instead of
+0. The table gives the levels just before the case 1 edge and Q after it, in
+the reference netlist with the sizes of the feasibility probe (M16 0.42/4 um,
+M17 and M18 4.02/0.35 um, benches/flop/reference.cdl) and in the cell
+(``python3 benches/flop/dfxtp_1.py probe``, nominal).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - netlist
+     - N1 (V)
+     - N2 (V)
+     - c or g (V)
+     - Q peak after the edge (mV)
+     - Q at the end of CK high (mV)
+   * - tt_025C_0v50
+     - reference
+     - 0.500
+     - 0.565
+     - 0.322 (c)
+     - 118
+     - 0.0
+   * - ss_n40C_0v50
+     - reference
+     - 0.500
+     - 0.598
+     - 0.328 (c)
+     - 500
+     - 500
+   * - sf_n40C_0v50
+     - reference
+     - 0.500
+     - 0.658
+     - 0.435 (c)
+     - 500
+     - 500
+   * - tt_025C_0v50
+     - cell
+     - 0.500
+     - 0.531
+     - 0.000 (g)
+     - 0.60
+     - 0.0
+   * - ss_n40C_0v50
+     - cell
+     - 0.500
+     - 0.534
+     - 0.000 (g)
+     - 0.05
+     - 0.0
+   * - sf_n40C_0v50
+     - cell
+     - 0.500
+     - 0.550
+     - 0.000 (g)
+     - 0.09
+     - 0.0
+
+In round 1 of the sizing (below) the reference netlist passed every event
+without a D pulse at ss and sf -40 C, which is why the feasibility probe,
+which had no D pulse case, did not see the fault.
+
+We therefore moved the clocked device above M17 (N2 - M18 - g - M17 - VGND)
+and gave M16 a foot of its own, M18B. Node g is held at VGND by M17 whenever
+N1 is high and CK is low, so at the edge N2 shares its charge with a
+discharged node instead of a precharged one, and M17 no longer couples N1
+into N2. M16 keeps its node c, which starts the edge precharged whenever N2 is
+high and so slows M16, as wanted. The cost is one minimum clocked nfet
+(0.063 um2 of gate on CK).
+
+Sizing
+~~~~~~
+
+The race decides the sizes of M16, M17, M18 and M18B, and case 1 also
+involves M4 and M5. Each candidate was run through the whole vector
+(below) with the threshold of M17 raised by 0, 3, 6 or more sigma of the
+M16-M17 pair, through a source in series with its gate. The sigma is the
+kit's mismatch slope over the root of the gate area, taken as the root sum
+of squares of M16 and M17, so for a minimum M16 it is about 22 mV. The table
+gives the largest tested shift that still passed every event at the worst
+corner. Energy and leakage are at tt_025C_0v50 with a 32.768 kHz clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate (run)
+     - feet
+     - M16 W/L
+     - M17, M18 W/L
+     - M5 W/L
+     - race gate area (um2)
+     - total gate area (um2)
+     - largest shift passed at the worst corner
+     - energy per D change (fJ)
+     - energy at 0%, D = 0 / D = 1 (fJ)
+     - mean leakage (pA)
+   * - a, feasibility probe sizes (round 1)
+     - shared
+     - 0.42/4
+     - 4.02/0.35
+     - 0.42/0.5
+     - 4.49
+     - 7.05
+     - none: case 1 captures 1 at ss and sf -40 C
+     - 7.46
+     - 0.255 / 0.205
+     - 13.8
+   * - d (round 2)
+     - shared
+     - two of 0.42/0.15 in series
+     - 2.68/0.35
+     - 0.42/0.5
+     - 2.00
+     - 4.56
+     - none: case 1 captures 1 at sf -40 C (round 1)
+     - 5.60
+     - 0.255 / 0.193
+     - 13.3
+   * - s1 (round 3)
+     - split
+     - 0.42/0.15
+     - 1.34/0.35
+     - 0.42/0.5
+     - 1.06
+     - 3.62
+     - 0 at sf -40 C (case 1 peak 82 mV at 3 sigma)
+     - not run
+     - not run
+     - not run
+   * - s2 (round 3)
+     - split
+     - 0.42/0.15
+     - 2.68/0.35
+     - 0.42/0.5
+     - 2.00
+     - 4.56
+     - 3 sigma at fs -40 C and fs 85 C
+     - 4.91
+     - 0.261 / 0.192
+     - 13.1
+   * - **s7, chosen (rounds 4 and 5)**
+     - **split**
+     - **0.42/0.15**
+     - **2.68/0.35**
+     - **0.42/0.15**
+     - **2.00**
+     - **4.41**
+     - **6 sigma at tt, ff and sf; 9 sigma at ss, fs -40 C and fs 85 C**
+     - **4.82**
+     - **0.261 / 0.191**
+     - **13.1**
+
+The shifts come from ``python3 benches/flop/dfxtp_1.py sizing --round N``
+(round 1 at ss and sf -40 C, round 2 at ss and fs -40 C, rounds 3 and 5 at
+all five corners and fs 85 C, round 4 at fs -40 C). Round 1 ran under an
+earlier version of the script with the same netlists and vector, whose logs
+are build/flop/runs/sizing_CORNER.log, and its rerun under the current
+version was stopped to free a process for the mismatch runs. Energy, leakage
+and area come from ``python3 benches/flop/dfxtp_1.py compare``, at tt_025C_0v50 and 32.768 kHz. The mean
+leakage is over the eight states of CK, D and Q. Candidate a is the
+reference netlist in benches/flop/reference.cdl.
+
+A separate run of the race alone, a capture of 0 from Q = 1 without the D
+pulse cases, on the reference netlist (``python3 benches/flop/dfxtp_1.py
+race``) agreed with the feasibility probe. M16 at 0.42/1 um with M17 and
+M18 at 1/0.15 um failed unshifted at all five corners. M16 at 0.42/4 um with
+M17 and M18 at 4.02/0.35 um passed, but only up to 6 sigma of its own pair
+(37 mV) at ss and sf and 3 sigma (19 mV) at fs -40 C, and the D pulse cases
+above defeat it outright.
+
+The cure of the feasibility probe (candidate a) is not enough, because a
+long M16 adds 1.68 um2 of gate to N2 and is strong at sf. Keeping M16 short
+and stacking it (round 2) helped at ss and fs but not at sf, where the short
+lvt nfet is strong and the shared foot is the real problem. The split foot
+passes case 1 at every corner with less than half the race gate area of
+candidate a.
+A minimum-length M5 (s7 against s2) then raises the tolerated shift at fs
+-40 C from 3 to 9 sigma, at the cost of a slower capture of 1 at fs (below).
+The split foot also saves a third of the energy per D change, because the
+narrower M17 and M18 put less gate and junction on N1, N2 and CK.
+
+The static margin of the chosen sizing, from the branch currents at the
+start of the race (gates and drains at VPWR, foot on) and the capacitances
+of N1 and N2 before the edge (an AC current into each, at 1 GHz), is the
+log of the ratio of discharge rates times the measured mV per e-fold of the
+M17 branch (``python3 benches/flop/dfxtp_1.py ratio``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - M18-M17 branch
+     - M16-M18B branch
+     - C(N1) fF
+     - C(N2) fF
+     - rate ratio
+     - mV per e-fold
+     - margin (mV)
+     - margin (pair sigma)
+   * - tt_025C_0v50
+     - 453 nA
+     - 17.9 nA
+     - 6.78
+     - 5.75
+     - 29.9
+     - 82
+     - 278
+     - 12.4
+   * - ss_n40C_0v50
+     - 46.9 nA
+     - 166 pA
+     - 6.02
+     - 5.46
+     - 311
+     - 52
+     - 300
+     - 13.4
+   * - ff_085C_0v50
+     - 1.67 uA
+     - 232 nA
+     - 8.10
+     - 6.32
+     - 9.21
+     - 122
+     - 270
+     - 12.0
+   * - sf_n40C_0v50
+     - 371 nA
+     - 52 nA
+     - 6.59
+     - 5.42
+     - 8.66
+     - 63
+     - 136
+     - 6.0
+   * - fs_n40C_0v50
+     - 31.1 nA
+     - 56 pA
+     - 6.05
+     - 5.53
+     - 607
+     - 51
+     - 325
+     - 14.5
+   * - fs_085C_0v50
+     - 468 nA
+     - 7.9 nA
+     - 7.47
+     - 6.62
+     - 66.9
+     - 100
+     - 420
+     - 18.7
+
+N1 is now the larger node, because the 2.68 um gate of M17 sits on it. The
+smallest margin is at sf -40 C, 6.0 sigma of the pair, where the short M16
+is strongest.
+
+Study
+~~~~~
+
+``benches/flop/dfxtp_1.py`` writes its decks under build/flop/runs and
+reads back only "name = number" measurements. A missing or garbled
+measurement stops the run. CK and D each come through their own
+alrow__inv_1 (schematic, datasheet sizing) on a separate 0.5 V supply,
+driven by a 2 ns (tt), 0.5 ns (ff and fs 85 C), 20 ns (fs -40 C) or 100 ns
+(ss and sf) input ramp, so that CK has the fastest edge that inv_1 gives. Q
+drives four alrow__inv_1 inputs on the driver supply. Every deck uses
+``.option gmin=1e-18 abstol=1e-16 chgtol=1e-19 vntol=1e-7 reltol=1e-4
+method=gear`` and ``klu``.
+
+The vector has 13 cycles. Each CK phase lasts a half period set per corner
+(tt 20 us, ss 2 ms, ff 2 us, sf 4 ms, fs -40 C 2 ms, fs 85 C 2 us), and two
+CK-low phases are four times longer. The half periods were set before the
+sizing from the inverter's slowest edges, and they come to 80 to 130 times
+the slowest nominal CK to Q of the final cell at the -40 C corners, tt and
+ff, and 15 times at fs 85 C. D changes at quarter points of a phase. A copy
+passes an event when Q at the end of the phase is within 10% of the right
+rail (at most 0.05 V, or at least 0.45 V). Watched events also require the
+extreme of Q over the whole phase to stay in that band, so that a pulse on
+a held Q fails. The judging code is benches/flop/checker.py, with its tests
+in tests/test_flop_checker.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - stored Q, D during the phase
+     - judged
+   * - cap0_q1
+     - capture 0 from Q = 1 (the M16-M17 race), D falls a quarter phase
+       before the edge
+     - end
+   * - hold0_low, hold1_low
+     - Q = 0 or 1 through a CK-low phase
+     - watched
+   * - cap0_q0_dpulse
+     - capture 0 from Q = 0, D pulses high while CK is high
+     - watched
+   * - hold0_drise, cap1_q0
+     - D rises with Q = 0 while CK is low (M15 against M19 and M12), then
+       capture of 1
+     - watched, end
+   * - cap1_q1_dfall
+     - capture 1 from Q = 1, D falls while CK is high
+     - watched
+   * - hold1_long_d0, cap0_q1_long
+     - Q = 1, D = 0 through a long CK-low phase (N2 held by M2), then the race
+     - watched, end
+   * - hold0_long_float, cap0_q0_float
+     - Q = 0, D = 0 through a long CK-low phase (N2 floating), then an edge
+       with D rising while CK is high
+     - watched
+   * - hold0_dpulse, case1
+     - Q = 0, D rises and falls again while CK is low, then a rising edge
+       (N2 left floating high)
+     - watched
+   * - hold0_dfall, case1_dfall
+     - as case 1, with D rising while CK was high and falling after a
+       quarter of the CK-low phase
+     - watched
+   * - cap1_q0_after_case1, cap1_q1_dpulse, cap0_q1_late_d, hold0_end
+     - repeats after the D pulse cases, D pulsing low while CK is high
+     - end, watched
+
+Results at the corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+From ``python3 benches/flop/dfxtp_1.py function`` with every corner named,
+one nominal copy each. Every event passed at every corner. The worst margin
+is the smallest distance of a judged value inside its band, and the case 1
+peak is the highest Q after that edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - half period
+     - events passed
+     - worst margin (mV)
+     - case 1 peak (mV)
+     - cap0_q0_float peak (mV)
+     - CK to Q, 0
+     - CK to Q, 1
+     - run time
+   * - tt_025C_0v50
+     - 20 us
+     - 19 of 19
+     - 49.1 (hold1_long_d0)
+     - 0.60
+     - 0.09
+     - 217 ns
+     - 176 ns
+     - 9 s
+   * - ss_n40C_0v50
+     - 2 ms
+     - 19 of 19
+     - 49.4 (hold1_long_d0)
+     - 0.05
+     - 0.01
+     - 19.2 us
+     - 19.3 us
+     - 11 s
+   * - ff_085C_0v50
+     - 2 us
+     - 19 of 19
+     - 48.8 (case1)
+     - 1.25
+     - 1.23
+     - 15.7 ns
+     - 11.5 ns
+     - 9 s
+   * - sf_n40C_0v50
+     - 4 ms
+     - 19 of 19
+     - 49.5 (hold1_long_d0)
+     - 0.09
+     - 0.00
+     - 49.4 us
+     - 14.6 us
+     - 7 s
+   * - fs_n40C_0v50
+     - 2 ms
+     - 19 of 19
+     - 49.5 (hold1_long_d0)
+     - 0.23
+     - 0.22
+     - 1.02 us
+     - 15.6 us
+     - 10 s
+   * - fs_085C_0v50
+     - 2 us
+     - 19 of 19
+     - 48.2 (cap0_q0_float)
+     - 1.80
+     - 1.81
+     - 32.2 ns
+     - 134 ns
+     - 10 s
+
+Mismatch
+~~~~~~~~
+
+The kit's ``ss_mm``, ``sf_mm``, ``fs_mm``, ``tt_mm`` and ``ff_mm`` sections
+draw a threshold shift for each device instance. Before the large runs we
+put two flop copies into one ``ss_mm`` deck with seed 7219 and printed
+their thresholds (``python3 benches/flop/dfxtp_1.py seed``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - copy 0 threshold (mV)
+     - copy 1 threshold (mV)
+   * - M16
+     - 754.0
+     - 751.9
+   * - M17
+     - 620.0
+     - 611.6
+   * - M3
+     - 934.2
+     - 905.5
+   * - MQP
+     - 923.3
+     - 882.6
+
+Each mismatch run is one deck of copies with their own drivers and load,
+seed 7219, and the drivers and loads carry mismatch too. These decks use the
+first nine cycles of the vector (through case1_dfall), because the later
+cycles repeat earlier events (``python3 benches/flop/dfxtp_1.py mismatch
+--corner CORNER --copies N``).
+
+Decks of 100 copies at ss, sf and fs -40 C (seed 7219) were still running
+when this entry was written, so there is no mismatch result for the final
+cell yet. Their results will be in build/flop/results/mc_CORNER_100.json.
+
+The 300-copy runs that the yield claim needs did not complete. Three of
+them ran side by side at ss, sf and fs -40 C, and the kernel's out-of-memory
+handler stopped the sf deck after 35 minutes at 8.5 GB, with the other two
+at 8.5 and 6.3 GB on a 23 GB machine. A second attempt, with only Q and CK of
+each copy saved, grew just as fast, and we stopped it after 15 minutes at
+6 GB a deck. The 100-copy decks levelled off at 2.9 GB each, so a
+300-copy deck should need about 9 GB, and at most two can run side by side
+here. That rerun has not been done.
+
+CK to Q
+~~~~~~~
+
+CK to Q runs from CK crossing 0.25 V to Q crossing 0.25 V, on the FO4 load
+and the inv_1 CK edge, from the nominal run of the corner table above
+(``python3 benches/flop/dfxtp_1.py function``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - capture of 0 (cap0_q1)
+     - capture of 1 (cap1_q0)
+     - capture of 0 after a long hold (cap0_q1_long)
+   * - tt_025C_0v50
+     - 217 ns
+     - 176 ns
+     - 217 ns
+   * - ss_n40C_0v50
+     - 19.2 us
+     - 19.3 us
+     - 19.2 us
+   * - ff_085C_0v50
+     - 15.7 ns
+     - 11.5 ns
+     - 15.7 ns
+   * - sf_n40C_0v50
+     - 49.4 us
+     - 14.6 us
+     - 49.4 us
+   * - fs_n40C_0v50
+     - 1.02 us
+     - 15.6 us
+     - 1.02 us
+   * - fs_085C_0v50
+     - 32.2 ns
+     - 134 ns
+     - 32.2 ns
+
+The capture of 0 is 2.6 times slower at sf -40 C than at ss -40 C, beyond
+the 20% that the plan allows a skew corner. Its last stage is the pfet M3
+pulling N3 up, and the pfet is at its weakest at sf. This arc belongs on the
+pending list with the rising arc of alrow__inv_1. The capture of 1 at fs
+-40 C (15.6 us) is slower than with a 0.5 um M5 (1.0 us), which is the price
+of the case 1 margin, but it stays within the ss delay.
+
+Energy
+~~~~~~
+
+Energy is the charge drawn from the flop's own VPWR over 200 cycles at
+32.768 kHz, times 0.5 V, divided by 200, at tt_025C_0v50, after two cycles
+of warm-up. At 10% activity D changes in exactly 20 of the 200 cycles, a
+quarter period before the edge, in the cycles drawn by Python's
+``random.Random(3301).sample``. Clock and data energy is drawn from the
+driver supply, which also feeds the four load inverters, so it includes
+their leakage (``python3 benches/flop/dfxtp_1.py energy``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - activity
+     - flop energy per cycle (fJ)
+     - driver and load energy per cycle (fJ)
+   * - D held at 0
+     - 0.261
+     - 2.12
+   * - D held at 1
+     - 0.191
+     - 2.19
+   * - 10% activity
+     - 0.708
+     - 2.27
+
+At 0% activity leakage sets the energy. The leakage in the matching states
+below, times 0.5 V over 30.5 us, gives 0.21 fJ (D = 0) and 0.17 fJ (D = 1),
+and the rest is charge that CK couples into internal nodes. The energy per D
+change is the 10% figure less the mean of the two 0% figures, over 20
+changes, which gives 4.82 fJ. We did not run 1 MHz.
+
+Leakage
+~~~~~~~
+
+Supply current of the flop's VPWR, averaged over the last fifth of a hold
+of 20 half periods after the state was set by the vector
+(``python3 benches/flop/dfxtp_1.py leakage``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q
+     - CK
+     - D
+     - tt_025C_0v50
+     - ff_085C_0v50
+   * - 0
+     - 0
+     - 0
+     - 13.9 pA
+     - 3.62 nA
+   * - 0
+     - 0
+     - 1
+     - 15.3 pA
+     - 5.22 nA
+   * - 0
+     - 1
+     - 0
+     - 13.4 pA
+     - 4.85 nA
+   * - 0
+     - 1
+     - 1
+     - 20.3 pA
+     - 6.85 nA
+   * - 1
+     - 0
+     - 0
+     - 7.6 pA
+     - 1.75 nA
+   * - 1
+     - 0
+     - 1
+     - 11.3 pA
+     - 3.35 nA
+   * - 1
+     - 1
+     - 0
+     - 11.5 pA
+     - 3.02 nA
+   * - 1
+     - 1
+     - 1
+     - 11.3 pA
+     - 3 nA
+
+The pfet off-current sets the leakage at ff 85 C, and the states with Q = 0
+leak most.
+
+Not covered
+~~~~~~~~~~~
+
+These parts of the flop's verification have not been run yet:
+
+* Every mismatch run of the final cell (see Mismatch), so there is no yield
+  claim yet, and case 1 and the capture of 1 from Q = 0 (M15 against M19
+  and M12) have been run with mismatch at no corner. No mismatch deck at
+  tt_025C_0v50, ff_085C_0v50 or fs 85 C was started. The race margin rests
+  on the shifted-threshold copies of the sizing rounds and on the static
+  ratio above.
+* A sweep of M15. The capture of 1 from Q = 0 passed with 0.42/0.5 um
+  everywhere it was run, so M15 keeps the usual size, but its margin against
+  M19 and M12 has not been measured.
+* The layout and therefore the extracted netlist. Every figure here is from
+  the schematic with the diffusion areas of the inverter study, and the
+  sequential characterisation (setup, hold, minimum pulse width) waits for
+  the extracted netlist.
+* The retention rows at ff, sf and fs at 85 C. The longest hold in this
+  study is four half periods (8 ms at ss and fs -40 C, 16 ms at sf, 8 us at
+  ff and fs 85 C), and the hold current is the leakage above.
+* Energy at 1 MHz, and energy and leakage at any corner but tt (energy) and
+  tt and ff (leakage).
+* A repeat of a mismatch deck with the same seed, to show that the draws
+  are repeatable. The two-copy check shows only that copies differ.
+
+The capture of 0 at sf -40 C is 2.6 times its ss delay and belongs on
+signoff/pending with the skew arcs of alrow__inv_1.

@@ -28,8 +28,13 @@ Findings R1 to R16
        with a gate several microns long, with a stated margin over the
        capacitance ratio and 3 sigma of the pair. Both transitions at the
        fastest CK slew are yield events.
-     - None yet. The flop study and sizing come with issue 5 and the yield
-       events with issue 8.
+     - The flop's schematic study (``benches/flop/dfxtp_1.py``) shifts M17's
+       threshold by 0 to 12 sigma of the pair at every corner. The plan's
+       sizes held to 6 sigma at ss and sf and 3 sigma at fs. The chosen cell
+       (M17 and M18 at 2.68/0.35, M16 on a foot of its own) held to 6 sigma
+       at tt, ff and sf and 9 sigma at ss and fs, in nominal runs. The
+       mismatch decks have not finished, and the yield events come with
+       issue 8.
    * - R2
      - DB is a ratioed node. When D rises while Q = 0, M15 must pull DB down
        against M19 and M12 in series, and at fs -40 C the pfets are about
@@ -37,7 +42,9 @@ Findings R1 to R16
      - high
      - M15 is sized against the M19 and M12 stack and shown at fs -40 C.
        Case 3 of the second review extends this to fs 85 C.
-     - None yet. Issue 5 (flop study and sizing).
+     - Capture of 1 from Q = 0 passes in the flop study at fs -40 C and
+       fs 85 C with M15 at 0.42/0.5, in nominal runs only. M15 was not
+       swept.
    * - R3
      - The 0.1 block had no filler. A gap of one or two sites between placed
        cells breaks the nwell (nwell.2a asks 1.27 um), and DRC of the routed
@@ -183,16 +190,17 @@ Findings R1 to R16
        length follows that corner's slowest edge.
      - None yet. Issue 9 brings the drivers through our own cells.
 
-Rows R3, R5, R7, R10, R11, R13 and R14 are covered, in part, by what runs
-today. Every other row waits for the issue named in it.
+Rows R1, R2, R3, R5, R7, R10, R11, R13 and R14 are covered, in part, by
+what runs today. Every other row waits for the issue named in it.
 
 Second review of the plan
 -------------------------
 
 A second review of the plan raised five more cases. Case 2 was simulated on
-the inverter and held. The others concern parts that are not built yet, so
-their rules are carried into those parts and the cases stand on
-signoff/pending. The fix column gives the fix we intend to make.
+the inverter and held, and cases 1 and 3 on the flop's schematic, where
+case 1 held and led to a change of the circuit. Cases 4 and 5 concern parts
+that are not built yet. Every open case stands on signoff/pending. The fix
+column gives the fix we intend to make.
 
 .. list-table::
    :header-rows: 1
@@ -215,9 +223,13 @@ signoff/pending. The fix column gives the fix we intend to make.
      - Run this sequence (Q = 0, D up and down within CK low, then a fast
        CK edge) at all five corners and with mismatch, limit peak Q to
        0.05 V, and size M4, M5 and M17 for it.
-     - None yet. The rule is carried into the flop study (issue 5) and the
-       retention and yield benches (issues 9 and 8).
-     - not built yet
+     - It held for the plan's netlist. A floating N2 charged the shared
+       foot through M17, and at ss and sf the flop captured the wrong value
+       (tt gave a 118 mV pulse). The study moved M18 above M17 and gave M16
+       a foot of its own (M18B), after which the peak stays below 1 mV at
+       all five corners in nominal runs (datasheet, alrow__dfxtp_1). Runs
+       with mismatch have not finished.
+     - fixed in the schematic, mismatch open
    * - 2
      - ss is not the slowest corner. Pfets stay at L = 0.15 um and give
        0.41 nA/um at ss but 0.20 nA/um at sf (-40 C), so every pfet-driven
@@ -252,8 +264,9 @@ signoff/pending. The fix column gives the fix we intend to make.
      - Size M15 at fs 85 C as well as fs -40 C, with mismatch, and add
        capture of 1 from Q = 0 at fs 85 C to the flop study and its benches
        before layout.
-     - None yet. Issue 5 (flop study and sizing).
-     - not built yet
+     - Capture of 1 from Q = 0 passes nominally at fs -40 C and fs 85 C in
+       the flop study. Not yet run with mismatch.
+     - open, listed
    * - 4
      - Timing ignores mismatch between clock buffers. From 0.2 the clock
        tree uses buf_2, and at ss -40 C a 1 um pfet has a sigma of 15 mV

@@ -15,7 +15,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "sizing" / "inv_1"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+if "PDK_ROOT" not in os.environ:
+    sys.exit("PDK_ROOT is not set: it must name the folder of the sky130A kit")
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 PDK = os.environ.get("PDK", "sky130A")
 MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 

@@ -26,6 +26,8 @@ enum Command {
         #[arg(long, default_value = "cells")]
         schematics: PathBuf,
     },
+    /// Print the cells that alrow draws, one a line
+    List,
     /// Characterise cells: Liberty to OUT/lib, models with specify lines to OUT/verilog
     Char {
         /// Cells to characterise (default: every described cell)
@@ -173,6 +175,12 @@ fn main() -> ExitCode {
             set,
             schematics,
         } => draw(&cells, &out, &set, &schematics),
+        Command::List => {
+            for name in cells::NAMES {
+                println!("{name}");
+            }
+            Ok(())
+        }
         Command::Char {
             cells,
             corners,
