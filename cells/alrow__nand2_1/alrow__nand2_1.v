@@ -18,8 +18,8 @@ module alrow__nand2_1 (
 
   specify
     // written by alrow char from alrow__tt_025C_0v50.lib at input slew 50 ns and load 4 fF
-    (A => Y) = (70.797, 45.964);
-    (B => Y) = (80.426, 49.728);
+    (A => Y) = (67.080, 47.674);
+    (B => Y) = (71.840, 50.105);
   endspecify
 
 endmodule

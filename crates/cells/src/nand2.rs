@@ -8,7 +8,7 @@ use sky130::{KitRules, Template};
 
 /// alrow__nand2_1: from the nand2 sizing study in the datasheet.
 pub const NAND2_1: Sizing = Sizing {
-    n_width: 840,
+    n_width: 420,
     n_length: 500,
     p_width: 1650,
     p_length: 150,
