@@ -621,6 +621,798 @@ times its ss value at sf (input slew 25 ns, load 32 fF) and the falling delay
 at most 1.71 times at fs (the same point). Both arcs stay on signoff/pending
 until the routed block is timed at the slowest of the three corners.
 
+alrow__nand2_1
+--------------
+
+The two-input NAND (Y = !(A & B)) has two nfet_01v8_lvt in series and two
+pfet_01v8 in parallel, one finger each, and is 5 sites (2.30 um) wide on the
+alrow12 row. MA, gated by A, sits next to Y and MB, gated by B, next to VGND,
+so A is the faster input of the falling arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - model
+     - W (um)
+     - L (um)
+     - drain, gate, source, body
+   * - MA
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 0.42
+     - 0.5
+     - Y, A, n1, VNB
+   * - MB
+     - sky130_fd_pr__nfet_01v8_lvt
+     - 0.42
+     - 0.5
+     - n1, B, VGND, VNB
+   * - MPA
+     - sky130_fd_pr__pfet_01v8
+     - 1.65
+     - 0.15
+     - Y, A, VPWR, VPB
+   * - MPB
+     - sky130_fd_pr__pfet_01v8
+     - 1.65
+     - 0.15
+     - Y, B, VPWR, VPB
+
+Why this sizing
+~~~~~~~~~~~~~~~
+
+The sizes come from a schematic sweep over the five corners at 0.5 V, with
+mismatch at ss -40 C. Every figure in this section comes from one run of
+``python3 benches/sizing/nand2_1.py`` on the schematic with the kit's
+combined models, as described below. As for alrow__inv_1, we took the
+sizing with the soundest worst corner and mismatch behaviour, not the
+fastest one at tt, and we kept the devices of the two cells alike so that
+the library stays balanced.
+
+The nfets are 0.5 um long, like the inverter's. At 0.5 V the lvt nfet is
+stronger and better matched at 0.5 um than at minimum length, and in a
+stack of two the weakness of a short gate counts twice. With 0.42 um nfets
+and a 1.65 um pfet, shortening the gates to 0.3 um would save one site
+(4 sites instead of 5) but makes the falling arc 2.1 times slower at fs
+(1.54 us against 0.745 us for B), 17 to 18% slower at ss, and raises the
+threshold sigma from 11.9 to 15.4 mV. At 0.15 um the stack is 3.6 times
+slower at ss than at 0.5 um and the falling arc is 2.6 times slower at fs
+than at ss. A gate of 0.35 um costs the same 5 sites as 0.5 um, and its
+falling arc is 10% slower at ss and 46% slower at fs, for 10% less input
+capacitance and 3% less worst delay. Gates of 0.75 and 1 um cost one and
+two more sites without making the worst arc faster.
+
+The nfets are 0.42 um wide, the narrowest that the kit models. The stack
+is slower than the inverter's single nfet, but the slowest arc of the cell
+is the rising one at sf, set by the pfet, and a wider nfet makes that arc
+slower through its drain and gate capacitance: the worst delay over the
+five corners grows from 13.4 us with 0.42 um nfets to 14.3 us with 0.65 um
+and 15.7 us with 1 um. A wider nfet does help the falling arc at ff (tpHL
+over the inverter's falls from 1.88 to 1.78 with 0.65 um and 1.59 with
+1 um) and at fs, but those arcs are short, and it raises the input
+capacitance by 25 to 60%. Under mismatch at ss the 0.65 um nfets narrow
+the falling delays only a little (sd of ln tpHL 0.06 against 0.07, slowest
+copy of the B arc 7.66 us against 7.91 us), while their slowest rising copy
+is slower (11.4 us against 11.0 us).
+
+The pfets are 1.65 um wide, like the inverter's, the widest single finger
+that the row takes, at L = 0.15 um. In the worst case only one pfet pulls Y
+up, and it must also charge the drains of the second pfet and of MA, so the
+rising arc at sf sets the slowest edge of the cell. With 1.3 um pfets that
+arc is 1.98 times its ss delay and 15.3 us long, with 1.65 um 1.77 times
+and 13.4 us. The cost is the input capacitance (2.18 fF against 1.93 fF at
+tt) and the leakage with both inputs high at ff (6.89 nA against 5.94 nA),
+where the two off pfets leak in parallel.
+
+How the figures are made
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/sizing/nand2_1.py`` writes its decks and results to
+build/sizing/nand2_1 and prints every table of this section. It runs
+ngspice 45 on the kit's combined models with the options and junction
+geometry of the alrow__inv_1 study, one thread per process and two
+processes at a time. The node n1 between the nfets is an uncontacted
+diffusion 0.21 um long and Y between the pfets one contacted diffusion,
+and each device gets half of a shared diffusion. The run quoted here took
+71 minutes (4262 s) on the development machine, which other runs were
+sharing: 38 minutes for the sweep and 31 for the mismatch decks.
+
+The DC transfer curves are run apart, one sizing per deck, with raised
+iteration limits (itl1 and itl2 of 500). With several stacks in one deck,
+whose middle nodes are held only by leakage at the cold corners, every DC
+sweep point at ss fell back to a transient operating point, and the sweep
+of a deck with four candidates took 283 s against 7 s for one. The sweep
+decks therefore keep only the operating point, for the leakage.
+
+.. list-table:: The table point
+   :header-rows: 1
+
+   * - item
+     - definition
+   * - load
+     - four alrow__inv_1 inputs on Y (the same load as the inverter's FO4)
+   * - input
+     - linear ramps whose 20 to 80% times are alrow__inv_1's own output
+       slews into FO4 at that corner, found in the same run as in the
+       inverter's study (they match within 1.4%)
+   * - arcs
+     - A switching with B high, B switching with A high, and both inputs
+       switching together, each on its own copy of the cell
+   * - reference
+     - alrow__inv_1 on the same ramps and load, in the same deck
+   * - delay, slew, settle
+     - as for alrow__inv_1 (50% to 50%, 20 to 80%, until the output stays
+       within 10% of its rail)
+   * - leakage
+     - DC current from VPWR for each of the four input states, no load
+   * - input capacitance
+     - charge drawn through pin A (B high) or pin B (A high) over a rising
+       and a falling edge, divided by twice 0.5 V
+   * - skew ratios
+     - delay at sf or fs on the ss table point's ramps, over the delay at ss
+
+The input ramps come out as 80.8 ns rising and 15.6 ns falling at tt,
+10.7 us and 1.27 us at ss, 3.14 ns and 4.13 ns at ff, 20.6 us and 2.38 us at
+sf and 562 ns and 176 ns at fs, and the reference inverter on them repeats
+the delays in the alrow__inv_1 entry within 1%.
+
+The sweep covered nfet L of 0.15, 0.25, 0.3, 0.35, 0.5, 0.75 and 1 um,
+nfet W of 0.42, 0.65, 1 and 1.34 um (the widest single finger) and pfet W
+of 0.42, 0.65, 1, 1.3 and 1.65 um, 140 candidates in all, each at every
+corner. All of them are in build/sizing/nand2_1/candidates.csv. The cell
+width is ceil((1.0 + 2 L + 0.21) / 0.46) sites for an nfet length L in um,
+so gates up to 0.315 um fit in 4 sites and up to 0.545 um in 5.
+
+Figures at the table point
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``python3 benches/sizing/nand2_1.py`` on the schematic, kit combined
+models, with the alrow__inv_1 reference from the same decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tpHL A / B / both
+     - tpHL inv_1
+     - tpLH A / B / both
+     - tpLH inv_1
+     - fall slew A / B
+     - rise slew A / B
+     - settle
+   * - tt_025C_0v50
+     - 75.4 / 78.0 / 81.3 ns
+     - 66.8 ns
+     - 60.6 / 65.5 / 36.1 ns
+     - 58.7 ns
+     - 27.3 / 26.8 ns
+     - 83.7 / 87.4 ns
+     - 154 ns
+   * - ss_n40C_0v50
+     - 6.27 / 6.57 / 7.07 us
+     - 6.17 us
+     - 6.61 / 7.13 / 3.82 us
+     - 6.40 us
+     - 1.34 / 1.15 us
+     - 11.0 / 11.3 us
+     - 17.2 us
+   * - ff_085C_0v50
+     - 9.65 / 10.2 / 10.5 ns
+     - 5.45 ns
+     - 4.41 / 4.59 / 3.44 ns
+     - 4.36 ns
+     - 9.55 / 9.55 ns
+     - 3.22 / 3.36 ns
+     - 17.8 ns
+   * - sf_n40C_0v50
+     - 5.04 / 5.37 / 6.57 us
+     - 4.96 us
+     - 12.1 / 13.4 / 6.81 us
+     - 11.7 us
+     - 2.40 / 2.20 us
+     - 21.2 / 22.1 us
+     - 33.5 us
+   * - fs_n40C_0v50
+     - 719 / 745 / 763 ns
+     - 565 ns
+     - 480 / 503 / 302 ns
+     - 467 ns
+     - 369 / 369 ns
+     - 582 / 595 ns
+     - 1.15 us
+
+.. list-table:: Leakage from VPWR by input state (A B) and input capacitance
+   :header-rows: 1
+
+   * - corner
+     - 00
+     - 01
+     - 10
+     - 11
+     - Cin A / B
+   * - tt_025C_0v50
+     - 80.9 fA
+     - 178 fA
+     - 171 fA
+     - 16.9 pA
+     - 2.18 / 2.16 fF
+   * - ss_n40C_0v50
+     - 0.07 fA
+     - 0.17 fA
+     - 0.16 fA
+     - 0.46 fA
+     - 1.97 / 1.95 fF
+   * - ff_085C_0v50
+     - 6.76 pA
+     - 13.9 pA
+     - 13.6 pA
+     - 6.89 nA
+     - 2.52 / 2.50 fF
+   * - sf_n40C_0v50
+     - 2.48 fA
+     - 5.78 fA
+     - 5.53 fA
+     - 0.31 fA
+     - 2.14 / 2.12 fF
+   * - fs_n40C_0v50
+     - 0.06 fA
+     - 0.10 fA
+     - 1.17 pA
+     - 207 fA
+     - 1.99 / 1.95 fF
+
+With one input low the cell leaks about as much as the inverter with A low
+(178 fA at tt for both), and with both inputs low less than half of that,
+because the two off nfets in series share the drain voltage. With both
+inputs high the two pfets leak in parallel, and the cell draws twice the
+inverter's A = 1 leakage at ff (6.89 nA against 3.45 nA).
+
+The stack against alrow__inv_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The series nfets give about half the pull-down current of the inverter's
+single 0.42/0.5 nfet. How much of that shows in the delay depends on the
+input ramp. At the table point of the cold corners the rising input is the
+inverter's own slow rising edge (10.7 us at ss, 20.6 us at sf), and the
+output falls as soon as the input passes VM, so the stack adds only 2 to 8%
+to the single-input tpHL there and the fall slew stays within 10% of the
+inverter's. Where the
+rising input is fast against the pull-down, the stack shows: tpHL is 1.13
+to 1.17 times the inverter's at tt, 1.27 to 1.32 at fs and 1.77 to 1.88 at
+ff, and the fall slew is 1.7 to 2.3 times the inverter's.
+
+To separate the pull-down from the input ramp, the contenders were also run
+with both input ramps as fast as the faster inverter edge at each corner
+(same run, same load). For the chosen sizing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - both ramps
+     - tpHL A / B / both
+     - tpHL inv_1
+     - tpHL over inv_1, A / B
+     - fall slew over inv_1, A / B
+   * - tt_025C_0v50
+     - 15.6 ns
+     - 34.3 / 36.4 / 37.1 ns
+     - 22.2 ns
+     - 1.55 / 1.64
+     - 2.11 / 2.11
+   * - ss_n40C_0v50
+     - 1.27 us
+     - 1.06 / 1.10 / 1.13 us
+     - 1.00 us
+     - 1.06 / 1.10
+     - 1.42 / 1.33
+   * - ff_085C_0v50
+     - 3.14 ns
+     - 9.64 / 10.2 / 10.5 ns
+     - 5.45 ns
+     - 1.77 / 1.88
+     - 2.31 / 2.31
+   * - sf_n40C_0v50
+     - 2.38 us
+     - 1.08 / 1.13 / 1.26 us
+     - 1.06 us
+     - 1.02 / 1.06
+     - 1.03 / 0.92
+   * - fs_n40C_0v50
+     - 176 ns
+     - 453 / 476 / 482 ns
+     - 283 ns
+     - 1.60 / 1.68
+     - 2.09 / 2.09
+
+Wherever the pull-down and not the input sets the fall (tt, ff and fs),
+the fall slew is 2.1 to 2.3 times the inverter's, about what two equal
+nfets in series give, and tpHL is 1.5 to 1.9 times. At sf the nfet is so
+strong that even the fast ramp sets the fall, and at ss the stack shows
+in the slew (1.3 to 1.4 times) more than in the delay. The rising arcs
+stay within 1 to 15% of the inverter's on either ramp, because one pfet of
+the same width pulls up in both cells.
+
+Side-input state
+~~~~~~~~~~~~~~~~
+
+In every one of the 140 candidates and at every corner, B switching last
+(A already high) gives a slower fall than A switching last (B already high).
+When A rises last, n1 is already at VGND through MB and only Y has to be
+discharged. When B rises last, n1 has been charged through MA to near VPWR,
+and MB must discharge n1 and Y together. Both inputs rising together are
+slower still, because the stack conducts only once both gates are high. The
+rising arc is also slower from B, because MA stays on and the one pfet
+must charge n1 as well as Y, while both inputs falling together turn on
+both pfets and make the fastest rise.
+
+.. list-table:: Ratios over all 140 candidates, from the same run
+   :header-rows: 1
+
+   * - corner
+     - tpHL B last / A last
+     - tpHL both / slower single
+     - tpLH B / A
+   * - tt_025C_0v50
+     - 1.035 to 1.110
+     - 1.007 to 1.042
+     - 1.030 to 1.519
+   * - ss_n40C_0v50
+     - 1.035 to 1.085
+     - 1.017 to 1.087
+     - 1.024 to 1.522
+   * - ff_085C_0v50
+     - 1.040 to 1.229
+     - 1.007 to 1.026
+     - 1.017 to 1.362
+   * - sf_n40C_0v50
+     - 1.064 to 1.213
+     - 1.148 to 1.230
+     - 1.051 to 1.609
+   * - fs_n40C_0v50
+     - 1.007 to 1.079
+     - 1.009 to 1.045
+     - 1.004 to 1.282
+
+The slowest side state is therefore both inputs rising together for the
+falling output, and B falling with A high for the rising output. Of the
+single-input arcs, B is the slower one in both directions, so the late
+input of a path should be tied to A, and the order MA next to Y stays. For
+the chosen sizing the simultaneous fall at sf is 1.22 times the slower
+single-input fall (6.57 us against 5.37 us). Characterisation must cover
+the both-inputs case or derate for it, because a single-input table
+misses it.
+
+Candidates
+~~~~~~~~~~
+
+A reduced table of the sweep, from the same run. Every row is at its own
+table point, and the worst delay is the slowest single-input arc over the
+five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nfet W/L (um)
+     - pfet W (um)
+     - sites
+     - tt tpHL A / B (ns)
+     - ss tpHL A / B (us)
+     - ss tpLH A / B (us)
+     - sf/ss rise
+     - fs/ss fall
+     - worst delay
+     - sigma Vt n / p (mV)
+     - tt input cap. A (fF)
+   * - 0.42/0.15
+     - 1.65
+     - 4
+     - 206 / 217
+     - 22.7 / 23.5
+     - 6.60 / 6.76
+     - 1.77
+     - 2.56
+     - 52.6 us
+     - 21.7 / 11.8
+     - 1.71
+   * - 1/0.15
+     - 1.65
+     - 4
+     - 111 / 121
+     - 10.2 / 10.9
+     - 7.10 / 7.56
+     - 1.77
+     - 1.25
+     - 14.1 us
+     - 14.1 / 11.8
+     - 2.38
+   * - 0.42/0.25
+     - 1.65
+     - 4
+     - 96.9 / 101
+     - 8.18 / 8.46
+     - 6.60 / 6.87
+     - 1.76
+     - 1.21
+     - 12.8 us
+     - 16.8 / 11.8
+     - 1.83
+   * - 0.42/0.3
+     - 1.65
+     - 4
+     - 84.7 / 88.1
+     - 7.41 / 7.71
+     - 6.59 / 6.92
+     - 1.76
+     - 1.14
+     - 12.9 us
+     - 15.4 / 11.8
+     - 1.90
+   * - 0.65/0.3
+     - 1.65
+     - 4
+     - 83.0 / 87.4
+     - 7.36 / 7.62
+     - 6.80 / 7.32
+     - 1.77
+     - 1.10
+     - 13.6 us
+     - 12.4 / 11.8
+     - 2.29
+   * - 0.42/0.35
+     - 1.65
+     - 5
+     - 79.6 / 82.5
+     - 6.94 / 7.23
+     - 6.60 / 6.98
+     - 1.77
+     - 1.13
+     - 13.0 us
+     - 14.2 / 11.8
+     - 1.97
+   * - 0.42/0.5
+     - 1.3
+     - 5
+     - 74.6 / 77.2
+     - 6.23 / 6.53
+     - 6.82 / 7.38
+     - 1.98
+     - 1.12
+     - 15.3 us
+     - 11.9 / 13.3
+     - 1.93
+   * - **0.42/0.5**
+     - **1.65**
+     - **5**
+     - **75.4 / 78.0**
+     - **6.27 / 6.57**
+     - **6.61 / 7.13**
+     - **1.77**
+     - **1.11**
+     - **13.4 us**
+     - **11.9 / 11.8**
+     - **2.18**
+   * - 0.65/0.5
+     - 1.65
+     - 5
+     - 74.0 / 77.5
+     - 6.35 / 6.61
+     - 6.83 / 7.63
+     - 1.78
+     - 1.08
+     - 14.3 us
+     - 9.6 / 11.8
+     - 2.72
+   * - 1/0.5
+     - 1.65
+     - 5
+     - 70.5 / 74.9
+     - 6.14 / 6.44
+     - 7.14 / 8.38
+     - 1.79
+     - 1.07
+     - 15.7 us
+     - 7.7 / 11.8
+     - 3.53
+   * - 0.42/0.75
+     - 1.65
+     - 6
+     - 77.0 / 80.3
+     - 6.04 / 6.27
+     - 6.65 / 7.39
+     - 1.79
+     - 1.09
+     - 13.9 us
+     - 9.7 / 11.8
+     - 2.53
+   * - 0.42/1
+     - 1.65
+     - 7
+     - 81.0 / 85.6
+     - 6.01 / 6.25
+     - 6.69 / 7.65
+     - 1.80
+     - 1.08
+     - 14.5 us
+     - 8.4 / 11.8
+     - 2.89
+
+The skew ratios are the worse of the A and B arcs. With both inputs high at
+ff, every candidate with 1.3 um pfets leaks 5.9 nA and every one with
+1.65 um pfets 6.9 nA, whatever its nfets. The shortest worst delay of the sweep, 12.8 us,
+belongs to the 4-site 0.42/0.25 stack, which pays for it with a falling arc
+1.3 times slower at ss and a threshold sigma of 16.8 mV.
+
+Skew corners against ss
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The alrow architecture (section Operating point) asks that an arc more than
+20% slower at sf or fs than at ss, on the same table point, be resized or
+listed as pending. These are the delays on the ss table point's ramps
+(10.7 us rising, 1.27 us falling) into four inverter loads, from the same
+run, over the ss delays of the same arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing (nfet, pfet W)
+     - corner
+     - tpHL A
+     - tpLH A
+     - tpHL B
+     - tpLH B
+     - tpHL both
+     - tpLH both
+   * - **0.42/0.5, 1.65**
+     - **sf_n40C_0v50**
+     - **3.27 us (0.52)**
+     - **11.4 us (1.72)**
+     - **3.46 us (0.53)**
+     - **12.6 us (1.77)**
+     - **4.08 us (0.58)**
+     - **6.09 us (1.59)**
+   * - **0.42/0.5, 1.65**
+     - **fs_n40C_0v50**
+     - **6.99 us (1.11)**
+     - **1.18 us (0.18)**
+     - **7.21 us (1.10)**
+     - **1.21 us (0.17)**
+     - **7.71 us (1.09)**
+     - **1.00 us (0.26)**
+   * - 0.65/0.5, 1.65
+     - sf_n40C_0v50
+     - 3.62 us (0.57)
+     - 11.7 us (1.71)
+     - 3.83 us (0.58)
+     - 13.6 us (1.78)
+     - 4.44 us (0.62)
+     - 6.29 us (1.59)
+   * - 0.65/0.5, 1.65
+     - fs_n40C_0v50
+     - 6.82 us (1.08)
+     - 1.20 us (0.18)
+     - 7.05 us (1.07)
+     - 1.23 us (0.16)
+     - 7.57 us (1.06)
+     - 1.01 us (0.26)
+   * - 0.42/0.3, 1.65
+     - sf_n40C_0v50
+     - 3.45 us (0.47)
+     - 11.3 us (1.72)
+     - 3.68 us (0.48)
+     - 12.2 us (1.76)
+     - 4.32 us (0.53)
+     - 6.05 us (1.59)
+   * - 0.42/0.3, 1.65
+     - fs_n40C_0v50
+     - 8.48 us (1.14)
+     - 1.18 us (0.18)
+     - 8.72 us (1.13)
+     - 1.20 us (0.17)
+     - 9.04 us (1.11)
+     - 0.999 us (0.26)
+
+The falling arcs are within the limit at fs (1.09 to 1.11) and far inside
+it at sf. The rising arcs are 1.72 (A) and 1.77 (B) times their ss delays
+at sf, and no candidate of the sweep brings them within 20%: the lowest
+worst-arc ratio of all 140 is 1.76 (0.42/0.25 nfets, 1.65 um pfets). As for
+the inverter, the pfet is weaker at sf -40 C than at ss -40 C at every
+width that one finger allows, so the rising arcs of alrow__nand2_1 at
+sf_n40C_0v50 belong on the pending list, next to the inverter's rising arc
+(1.72 in the alrow__inv_1 entry). The rise with both inputs falling is also
+1.59 times its ss delay, but it is the fastest rise in any case.
+
+Transfer curves
+~~~~~~~~~~~~~~~
+
+From DC sweeps of the same run, one input swept with the other high, next
+to alrow__inv_1 in the same deck. VM is where Vout = Vin and the noise
+margins lie between the unity-gain points, as for the inverter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VM A / B (mV)
+     - VM inv_1 (mV)
+     - NML / NMH, A (mV)
+     - NML / NMH, inv_1 (mV)
+   * - tt_025C_0v50
+     - 271 / 272
+     - 271
+     - 226 / 181
+     - 226 / 182
+   * - ss_n40C_0v50
+     - 229 / 229
+     - 229
+     - 191 / 236
+     - 191 / 236
+   * - ff_085C_0v50
+     - 311 / 312
+     - 308
+     - 253 / 124
+     - 253 / 129
+   * - sf_n40C_0v50
+     - 171 / 171
+     - 171
+     - 126 / 295
+     - 126 / 295
+   * - fs_n40C_0v50
+     - 302 / 304
+     - 302
+     - 266 / 155
+     - 266 / 155
+
+The B curves lie within 3 mV of the A curves. The stack of two 0.42/0.5
+nfets against one 1.65 um pfet puts VM within 4 mV of the inverter's at
+every corner, so the two cells switch at the same input level, and the
+worst noise margin is 124 mV (NMH at ff) against the inverter's 129 mV.
+With 0.3 um nfets VM would move up by 1 to 18 mV and the worst margin
+would drop to 119 mV.
+
+Mismatch
+~~~~~~~~
+
+From the same run, with the kit's ``ss_mm``, ``sf_mm`` and ``fs_mm``
+sections as in the alrow__inv_1 study. Each row is one deck of 100 copies
+with seed 5281, each copy with its own A, B and both-inputs instances and
+its own four inverter loads (which carry mismatch too), driven by the
+nominal table-point ramps of the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sizing (nfet, pfet W)
+     - arc
+     - tpHL median (min to max)
+     - sd of ln tpHL
+     - tpLH median (min to max)
+     - sd of ln tpLH
+     - worst settle
+   * - ss_n40C_0v50
+     - **0.42/0.5, 1.65**
+     - A
+     - 6.24 us (5.21 to 7.51)
+     - 0.07
+     - 6.28 us (4.74 to 11.0)
+     - 0.18
+     - 28.6 us
+   * - ss_n40C_0v50
+     - **0.42/0.5, 1.65**
+     - B
+     - 6.49 us (5.20 to 7.91)
+     - 0.07
+     - 7.04 us (4.43 to 10.4)
+     - 0.18
+     - 25.9 us
+   * - ss_n40C_0v50
+     - **0.42/0.5, 1.65**
+     - both
+     - 7.18 us (6.43 to 7.77)
+     - 0.04
+     - 3.80 us (3.03 to 4.81)
+     - 0.10
+     - 11.5 us
+   * - ss_n40C_0v50
+     - 0.65/0.5, 1.65
+     - A
+     - 6.32 us (5.50 to 7.34)
+     - 0.06
+     - 6.48 us (4.89 to 11.4)
+     - 0.19
+     - 29.2 us
+   * - ss_n40C_0v50
+     - 0.65/0.5, 1.65
+     - B
+     - 6.52 us (5.49 to 7.66)
+     - 0.06
+     - 7.52 us (4.71 to 11.2)
+     - 0.18
+     - 26.9 us
+   * - ss_n40C_0v50
+     - 0.42/0.3, 1.65
+     - A
+     - 7.40 us (6.02 to 9.08)
+     - 0.08
+     - 6.26 us (4.73 to 10.9)
+     - 0.18
+     - 28.6 us
+   * - ss_n40C_0v50
+     - 0.42/0.3, 1.65
+     - B
+     - 7.66 us (6.00 to 9.60)
+     - 0.08
+     - 6.83 us (4.30 to 10.1)
+     - 0.18
+     - 25.5 us
+   * - sf_n40C_0v50
+     - 0.42/0.5, 1.65
+     - A
+     - 4.96 us (3.03 to 7.37)
+     - 0.18
+     - 11.7 us (8.46 to 22.5)
+     - 0.21
+     - 56.4 us
+   * - sf_n40C_0v50
+     - 0.42/0.5, 1.65
+     - B
+     - 5.26 us (2.78 to 7.99)
+     - 0.18
+     - 13.2 us (8.17 to 20.2)
+     - 0.20
+     - 51.1 us
+   * - sf_n40C_0v50
+     - 0.42/0.5, 1.65
+     - both
+     - 6.79 us (5.36 to 7.93)
+     - 0.09
+     - 6.77 us (5.39 to 8.58)
+     - 0.11
+     - 22.2 us
+   * - fs_n40C_0v50
+     - 0.42/0.5, 1.65
+     - A
+     - 714 ns (570 to 1130)
+     - 0.13
+     - 461 ns (369 to 720)
+     - 0.15
+     - 1.86 us
+   * - fs_n40C_0v50
+     - 0.42/0.5, 1.65
+     - B
+     - 744 ns (581 to 1210)
+     - 0.14
+     - 497 ns (344 to 683)
+     - 0.15
+     - 1.85 us
+   * - fs_n40C_0v50
+     - 0.42/0.5, 1.65
+     - both
+     - 798 ns (617 to 1070)
+     - 0.13
+     - 301 ns (256 to 358)
+     - 0.08
+     - 1.62 us
+
+Every copy of every deck settled within 10% of its rail before the next
+input edge. The slowest copy at ss settled in 28.6 us and the slowest at sf
+in 56.4 us, close to the inverter's 29.9 us and 59.3 us, so the nand2 does
+not raise the lower bound that the inverter sets on the step of the logic
+vectors. The spread of the rising delay
+(0.18 at ss, 0.21 at sf) is close to the inverter's (0.21 and 0.24),
+because the same pfet width sets it.
+
+Mismatch also blurs the side-state finding. The nominal difference between
+B and A switching last is only 3 to 7%, and across the copies the ratio of
+tpHL B over tpHL A ran from 0.82 to 1.33 at ss, 0.59 to 1.80 at sf and
+0.65 to 1.75 at fs, with B the slower input in 68, 66 and 59 of 100 copies.
+The order of the stack should therefore be taken as the nominal choice it
+is, and timing margins must cover either input.
+
+A hundred copies are a check of the sizing, not a yield claim, which needs
+300 or more samples with no failure (``make mc``).
+
 alrow__dfxtp_1
 --------------
 

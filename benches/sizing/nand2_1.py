@@ -15,7 +15,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "sizing" / "nand2_1"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+if "PDK_ROOT" not in os.environ:
+    sys.exit("PDK_ROOT is not set: it must name the folder of the sky130A kit")
+PDK_ROOT = Path(os.environ["PDK_ROOT"])
 PDK = os.environ.get("PDK", "sky130A")
 MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 
@@ -44,18 +46,19 @@ CANDIDATES = [(wn, ln, wp) for ln in NFET_L for wn in NFET_W for wp in PFET_W]
 # alrow__inv_1 as sized in its own study, used as load and as reference
 INV = (0.42, 0.5, 1.65)
 
-CHOSEN = (0.65, 0.5, 1.3)
-CONTENDERS = [CHOSEN, (0.42, 0.5, 1.3), (1.0, 0.5, 1.65), (0.65, 0.3, 1.3)]
+CHOSEN = (0.42, 0.5, 1.65)
+CONTENDERS = [CHOSEN, (0.65, 0.5, 1.65), (0.42, 0.3, 1.65), (1.0, 0.5, 1.65)]
 
 # rows of the printed candidate table: (nfet W, pfet W) at every length
-SHOWN = ((0.42, 1.3), (0.65, 1.3), (1.0, 1.65))
+SHOWN = ((0.42, 1.3), (0.42, 1.65), (0.65, 1.65), (1.0, 1.65))
 
 FANOUT = 4
 PASSES = 4
 TOLERANCE = 0.015
 
-# arcs: name, input wired to the ramp, side input held at VPWR
-ARCS = [("a", "A", "B"), ("b", "B", "A"), ("ab", "A and B", None)]
+# arcs: A switching with B high, B switching with A high, both together
+ARCS = ("a", "b", "ab")
+SINGLE = ("a", "b")
 
 MC_SAMPLES = 100
 MC_SEED = 5281
@@ -221,17 +224,21 @@ def loads(prefix, node):
     return [f"x{prefix}_ld{j} {node} {prefix}_fo{j} vpwr 0 inv {INV_ARGS}" for j in range(FANOUT)]
 
 
-def nand2(prefix, node_in, supply, size):
-    """One copy per arc: A switching with B high, B switching with A high, both together."""
+def nand2(prefix, node_in, node_both, size):
+    """One copy per arc, each with its own fanout."""
     args = size_args(size)
-    pins = {"a": (node_in, "vpwr"), "b": ("vpwr", node_in), "ab": (node_in, node_in)}
+    pins = {"a": (node_in, "vpwr"), "b": ("vpwr", node_in), "ab": (node_both, node_both)}
     lines = []
-    for arc, _, _ in ARCS:
+    for arc in ARCS:
         a, b = pins[arc]
-        power = supply(arc) if supply else "vpwr"
-        lines.append(f"x{prefix}_{arc} {a} {b} {prefix}_{arc}y {power} 0 nand2 {args}")
+        lines.append(f"x{prefix}_{arc} {a} {b} {prefix}_{arc}y vpwr 0 nand2 {args}")
         lines += loads(f"{prefix}_{arc}", f"{prefix}_{arc}y")
     return lines
+
+
+def sources(name, node, edge):
+    """The ramp twice, the second for the copies with both inputs switching."""
+    return [edge.source(name, node), edge.source(f"{name}ab", f"{node}ab")]
 
 
 def transient(edges):
@@ -262,16 +269,15 @@ def reference_deck(corner, section, temp, edge):
 
 def sweep_deck(name, corner, section, temp, members, edge, ss_edge):
     lines = header(f"alrow__nand2_1 sizing, {corner}", section, temp)
-    lines += ["", edge.source("vin", "in"), "", "* inv_1 reference"]
+    lines += ["", *sources("vin", "in", edge), "", "* inv_1 reference"]
     lines += [f"xref in ref_y vpwr 0 inv {INV_ARGS}", *loads("ref", "ref_y")]
     control = edge_measures("ref", "in", "ref_y", edge)
     if ss_edge is not None:
-        lines += ["", ss_edge.source("vsin", "sin"), f"xsref sin sref_y vpwr 0 inv {INV_ARGS}",
+        lines += ["", *sources("vsin", "sin", ss_edge), f"xsref sin sref_y vpwr 0 inv {INV_ARGS}",
                   *loads("sref", "sref_y")]
         control += edge_measures("sref", "sin", "sref_y", ss_edge)
 
     head = ["op"]
-    vtc_nodes = ["ref_y"]
     for index in members:
         size = CANDIDATES[index]
         prefix = f"k{index}"
@@ -288,15 +294,15 @@ def sweep_deck(name, corner, section, temp, members, edge, ss_edge):
             *loads(f"{prefix}_a", f"{prefix}_ay"),
             f"x{prefix}_b vpwr {prefix}_inb {prefix}_by {prefix}_s10 0 nand2 {args}",
             *loads(f"{prefix}_b", f"{prefix}_by"),
-            f"x{prefix}_ab in in {prefix}_aby {prefix}_s00 0 nand2 {args}",
+            f"x{prefix}_ab inab inab {prefix}_aby {prefix}_s00 0 nand2 {args}",
             *loads(f"{prefix}_ab", f"{prefix}_aby"),
             f"x{prefix}_hh vpwr vpwr {prefix}_hhy {prefix}_s11 0 nand2 {args}",
         ]
         for state in ("01", "10", "00", "11"):
             head += [f"let {prefix}_lk{state} = -i(v{prefix}_s{state})", f"print {prefix}_lk{state}"]
-        for arc, *_ in ARCS:
-            vtc_nodes.append(f"{prefix}_{arc}y")
-            control += edge_measures(f"{prefix}_{arc}", "in", f"{prefix}_{arc}y", edge)
+        for arc in ARCS:
+            control += edge_measures(f"{prefix}_{arc}", f"in{arc if arc == 'ab' else ''}",
+                                     f"{prefix}_{arc}y", edge)
         for pin in ("a", "b"):
             control += [
                 f"meas tran {prefix}_q{pin}r integ i(v{prefix}_q{pin}) "
@@ -305,11 +311,11 @@ def sweep_deck(name, corner, section, temp, members, edge, ss_edge):
                 f"from={edge.fall_start:.9e} to={edge.stop:.9e}",
             ]
         if ss_edge is not None:
-            lines += nand2(f"{prefix}s", "sin", None, size)
-            for arc, *_ in ARCS:
-                control += edge_measures(f"{prefix}s_{arc}", "sin", f"{prefix}s_{arc}y", ss_edge)
+            lines += nand2(f"{prefix}s", "sin", "sinab", size)
+            for arc in ARCS:
+                control += edge_measures(f"{prefix}s_{arc}", f"sin{arc if arc == 'ab' else ''}",
+                                         f"{prefix}s_{arc}y", ss_edge)
 
-    head += vtc_lines("vin", vtc_nodes, OUT / f"{name}_vtc.txt")
     head.append(transient([edge] + ([ss_edge] if ss_edge else [])))
     lines += ["", ".control", *head, *control, ".endc", ".end", ""]
     return "\n".join(lines)
@@ -317,17 +323,49 @@ def sweep_deck(name, corner, section, temp, members, edge, ss_edge):
 
 def mismatch_deck(name, corner, section, temp, size, edge):
     lines = header(f"alrow__nand2_1 mismatch, {corner}, {tag(size)}", section, temp, seed=MC_SEED)
-    lines += ["", edge.source("vin", "in")]
-    control = []
-    nodes = []
+    lines += ["", *sources("vin", "in", edge)]
+    control = [transient([edge])]
     for index in range(MC_SAMPLES):
-        lines += nand2(f"m{index}", "in", None, size)
-        for arc, *_ in ARCS:
-            nodes.append(f"m{index}_{arc}y")
-            control += edge_measures(f"m{index}_{arc}", "in", f"m{index}_{arc}y", edge)
-    head = vtc_lines("vin", nodes, OUT / f"{name}_vtc.txt")
-    head.append(transient([edge]))
-    lines += ["", ".control", *head, *control, ".endc", ".end", ""]
+        lines += nand2(f"m{index}", "in", "inab", size)
+        for arc in ARCS:
+            control += edge_measures(f"m{index}_{arc}", f"in{arc if arc == 'ab' else ''}",
+                                     f"m{index}_{arc}y", edge)
+    lines += ["", ".control", *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def vtc_deck(name, corner, section, temp, size):
+    """DC sweep of one sizing, A with B high and B with A high, and the inv_1.
+
+    The DC sweep is kept out of the sweep decks and done here for one sizing
+    at a time, with raised iteration limits. In a deck of several nand2
+    copies at the cold corners, the node between the off nfets sits on
+    attoamps, and every sweep point fell back to a transient operating point.
+    """
+    lines = header(f"alrow__nand2_1 transfer curves, {corner}, {tag(size)}", section, temp)
+    lines.insert(4, ".option itl1=500 itl2=500")
+    args = size_args(size)
+    lines += ["", f"vin in 0 0",
+              f"xa in vpwr ya vpwr 0 nand2 {args}",
+              f"xb vpwr in yb vpwr 0 nand2 {args}",
+              f"xref in ref_y vpwr 0 inv {INV_ARGS}"]
+    control = vtc_lines("vin", ["ya", "yb", "ref_y"], OUT / f"{name}.txt")
+    lines += ["", ".control", *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sharp_deck(corner, section, temp, edge):
+    """The contenders and inv_1 on fast ramps, where the pull-down itself sets the fall."""
+    lines = header(f"alrow__nand2_1 on fast ramps, {corner}", section, temp)
+    lines += ["", *sources("vin", "in", edge), f"xref in ref_y vpwr 0 inv {INV_ARGS}",
+              *loads("ref", "ref_y")]
+    control = [transient([edge]), *edge_measures("ref", "in", "ref_y", edge)]
+    for index, size in enumerate(CONTENDERS):
+        lines += nand2(f"c{index}", "in", "inab", size)
+        for arc in ARCS:
+            control += edge_measures(f"c{index}_{arc}", f"in{arc if arc == 'ab' else ''}",
+                                     f"c{index}_{arc}y", edge)
+    lines += ["", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -475,7 +513,7 @@ def table_point():
 def candidate_result(data, index, name, edge, ss_edge):
     prefix = f"k{index}"
     row = {}
-    for arc, *_ in ARCS:
+    for arc in ARCS:
         row[arc] = edge_result(data, f"{prefix}_{arc}", edge, name)
         if not row[arc]["settled"]:
             raise StudyError(f"output of arc {arc} did not settle within its hold")
@@ -522,22 +560,63 @@ def sweep_study(slews):
         ref = edge_result(data, "ref", edge, name)
         if ss_edge is not None:
             ref["ss_point"] = edge_result(data, "sref", ss_edge, name)
-        vin, curves = read_vtc(OUT / f"{name}_vtc.txt", 1 + len(ARCS) * len(members))
-        ref["vtc"] = vtc_figures(vin, curves[0])
         reference.setdefault(corner, ref)
-        for position, index in enumerate(members):
+        for index in members:
             try:
                 row = candidate_result(data, index, name, edge, ss_edge)
-                for offset, (arc, *_) in enumerate(ARCS):
-                    figures = vtc_figures(vin, curves[1 + len(ARCS) * position + offset])
-                    if figures is None:
-                        raise StudyError(f"no VM or unity-gain points for arc {arc}")
-                    row[arc].update(figures)
             except StudyError as error:
                 failures.append(f"{corner} {tag(CANDIDATES[index])}: {error}")
                 continue
             results[corner][index] = row
     return results, reference, edges, failures
+
+
+def vtc_study():
+    jobs, plan = [], []
+    for corner, section, temp, *_ in CORNERS:
+        for size in CONTENDERS:
+            wn, ln, wp = size
+            name = f"vtc_{corner}_n{wn:g}_{ln:g}_p{wp:g}".replace(".", "p")
+            jobs.append((name, vtc_deck(name, corner, section, temp, size)))
+            plan.append((name, corner, size))
+    started = time.monotonic()
+    run_all(jobs)
+    print(f"transfer curves: {len(jobs)} decks in {time.monotonic() - started:.0f} s",
+          file=sys.stderr)
+
+    curves = {}
+    for name, corner, size in plan:
+        log = (OUT / f"{name}.log").read_text(errors="replace")
+        fallbacks = log.count("Transient op started")
+        vin, outputs = read_vtc(OUT / f"{name}.txt", 3)
+        figures = [vtc_figures(vin, output) for output in outputs]
+        if None in figures:
+            raise StudyError(f"no VM or unity-gain points in {name}")
+        curves[corner, size] = {"a": figures[0], "b": figures[1], "inv": figures[2],
+                                "fallbacks": fallbacks}
+    return curves
+
+
+def sharp_study(slews):
+    """Both input ramps as fast as the faster inv_1 edge at the corner."""
+    jobs, edges = [], {}
+    for corner, section, temp, hold, _ in CORNERS:
+        fast = min(slews[corner]["rise"], slews[corner]["fall"])
+        edges[corner] = schedule((fast, fast), hold)
+        jobs.append((f"sharp_{corner}", sharp_deck(corner, section, temp, edges[corner])))
+    started = time.monotonic()
+    values = run_all(jobs)
+    print(f"fast ramps: {len(jobs)} decks in {time.monotonic() - started:.0f} s", file=sys.stderr)
+
+    sharp = {}
+    for corner, *_ in CORNERS:
+        name = f"sharp_{corner}"
+        data, edge = values[name], edges[corner]
+        sharp[corner] = {"ref": edge_result(data, "ref", edge, name), "slew": 0.6 * edge.rise}
+        for index, size in enumerate(CONTENDERS):
+            sharp[corner][size] = {arc: edge_result(data, f"c{index}_{arc}", edge, name)
+                                   for arc in ARCS}
+    return sharp
 
 
 def deck_name(corner, size):
@@ -561,11 +640,10 @@ def mismatch_study(edges):
     mismatch, failures = {}, []
     for name, corner, size, edge in plan:
         data = values[name]
-        vin, curves = read_vtc(OUT / f"{name}_vtc.txt", MC_SAMPLES * len(ARCS))
         samples = []
         for index in range(MC_SAMPLES):
             sample = {}
-            for offset, (arc, *_) in enumerate(ARCS):
+            for arc in ARCS:
                 try:
                     sample[arc] = edge_result(data, f"m{index}_{arc}", edge, name)
                 except StudyError as error:
@@ -574,11 +652,6 @@ def mismatch_study(edges):
                     continue
                 if not sample[arc]["settled"]:
                     failures.append(f"{name} copy {index} arc {arc}: output did not settle")
-                figures = vtc_figures(vin, curves[len(ARCS) * index + offset])
-                if figures is None:
-                    failures.append(f"{name} copy {index} arc {arc}: no VM or unity-gain points")
-                    figures = {}
-                sample[arc].update(figures)
             samples.append(sample)
         mismatch[corner, size] = {"samples": samples, "edge": edge}
     return mismatch, failures
@@ -587,6 +660,7 @@ def mismatch_study(edges):
 # reports
 
 def table(title, head, rows):
+    rows = [list(row) + [""] * (len(head) - len(row)) for row in rows]
     widths = [max(len(str(x)) for x in column) for column in zip(head, *rows)]
     print(f"\n{title}")
     print("  ".join(str(h).ljust(w) for h, w in zip(head, widths)).rstrip())
@@ -597,31 +671,30 @@ def table(title, head, rows):
 
 def write_csv(results):
     path = OUT / "candidates.csv"
-    keys = ["tphl", "tplh", "tf", "tr", "settle_fall", "settle_rise", "vm", "nml", "nmh"]
+    delays = ["tphl", "tplh", "tf", "tr", "settle_fall", "settle_rise"]
+    leaks = ["leak01", "leak10", "leak00", "leak11", "cin_a", "cin_b"]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         head = ["corner", "nfet_w", "nfet_l", "pfet_w", "sites"]
-        head += [f"{arc}_{key}" for arc, *_ in ARCS for key in keys]
-        head += [f"{arc}_ss_point_{key}" for arc, *_ in ARCS for key in ("tphl", "tplh")]
-        head += ["leak01", "leak10", "leak00", "leak11", "cin_a", "cin_b"]
-        writer.writerow(head)
+        head += [f"{arc}_{key}" for arc in ARCS for key in delays]
+        head += [f"{arc}_ss_point_{key}" for arc in ARCS for key in ("tphl", "tplh")]
+        writer.writerow(head + leaks)
         for corner, *_ in CORNERS:
             for size, row in zip(CANDIDATES, results[corner]):
                 line = [corner, *size, sites(size[1])]
                 if row is None:
                     writer.writerow(line + ["failed"])
                     continue
-                line += [row[arc][key] for arc, *_ in ARCS for key in keys]
-                for arc, *_ in ARCS:
+                line += [row[arc][key] for arc in ARCS for key in delays]
+                for arc in ARCS:
                     point = row[arc].get("ss_point")
                     line += [point["tphl"], point["tplh"]] if point else ["", ""]
-                line += [row[k] for k in ("leak01", "leak10", "leak00", "leak11", "cin_a", "cin_b")]
-                writer.writerow(line)
+                writer.writerow(line + [row[key] for key in leaks])
     return path
 
 
 def skew_ratios(results, index):
-    """Worst delay ratio of the single-input arcs at sf and at fs, on the ss ramps."""
+    """Delay ratios of every arc at sf and at fs on the ss ramps, over ss."""
     ss = results[SLOW][index]
     if ss is None:
         return None
@@ -630,17 +703,21 @@ def skew_ratios(results, index):
         row = results[corner][index]
         if row is None:
             return None
-        for arc in ("a", "b"):
+        for arc in ARCS:
             for key in ("tphl", "tplh"):
                 ratios[corner, arc, key] = row[arc]["ss_point"][key] / ss[arc][key]
     return ratios
 
 
+def worst_ratio(ratios, corner, key):
+    return max(ratios[corner, arc, key] for arc in SINGLE)
+
+
 def worst_delay(row):
-    return max(row[arc][key] for arc in ("a", "b") for key in ("tphl", "tplh"))
+    return max(row[arc][key] for arc in SINGLE for key in ("tphl", "tplh"))
 
 
-def report(slews, results, reference, mismatch):
+def report(slews, results, reference, curves, sharp, mismatch):
     rows = []
     for corner, *_ in CORNERS:
         ref = reference[corner]
@@ -663,48 +740,43 @@ def report(slews, results, reference, mismatch):
         if ratios is None or any(r is None for r in corners):
             rows.append(row + ["failed"])
             continue
-        vms = [r[arc]["vm"] for r in corners for arc, *_ in ARCS]
-        margins = [min(r[arc]["nml"], r[arc]["nmh"]) for r in corners for arc, *_ in ARCS]
         rows.append(row + [
             f"{eng(tt[index]['a']['tphl'])} {eng(tt[index]['b']['tphl'])}",
-            eng(max(tt[index]['a']['tplh'], tt[index]['b']['tplh'])),
+            f"{eng(tt[index]['a']['tplh'])} {eng(tt[index]['b']['tplh'])}",
             f"{eng(ss[index]['a']['tphl'])} {eng(ss[index]['b']['tphl'])}",
-            eng(max(ss[index]['a']['tplh'], ss[index]['b']['tplh'])),
+            f"{eng(ss[index]['a']['tplh'])} {eng(ss[index]['b']['tplh'])}",
             f"{ss[index]['b']['tf'] / reference[SLOW]['tf']:.2f}",
-            f"{max(ratios[SKEW[0], arc, 'tplh'] for arc in 'ab'):.2f}",
-            f"{max(ratios[SKEW[1], arc, 'tphl'] for arc in 'ab'):.2f}",
+            f"{worst_ratio(ratios, SKEW[0], 'tplh'):.2f}",
+            f"{worst_ratio(ratios, SKEW[1], 'tphl'):.2f}",
             eng(max(worst_delay(r) for r in corners)),
-            f"{min(vms) * 1e3:.0f}-{max(vms) * 1e3:.0f}",
-            f"{min(margins) * 1e3:.0f}",
             f"{sigma_n:.1f}/{sigma_p:.1f}",
             eng(max(ff[index][k] for k in ("leak01", "leak10", "leak00", "leak11")), "A"),
             f"{eng(tt[index]['cin_a'], 'F')} {eng(tt[index]['cin_b'], 'F')}",
         ])
     table("candidates at the table point (4 inv_1 loads, inv_1 slews as input ramps)",
-          ["nW", "nL", "pW", "sites", "tt tpHL A B", "tt tpLH", "ss tpHL A B", "ss tpLH",
-           "ss fall slew/inv", "sf/ss rise", "fs/ss fall", "worst delay", "VM mV", "min NM mV",
+          ["nW", "nL", "pW", "sites", "tt tpHL A B", "tt tpLH A B", "ss tpHL A B", "ss tpLH A B",
+           "ss fall B/inv", "sf/ss rise", "fs/ss fall", "worst delay",
            "sVt n/p mV", "ff leak max", "tt Cin A B"], rows)
 
-    # side state over the whole sweep
-    counts = {corner: [0, 0, 0] for corner, *_ in CORNERS}
+    rows = []
     for corner, *_ in CORNERS:
-        for row in results[corner]:
-            if row is None:
-                continue
-            counts[corner][0] += 1
-            counts[corner][1] += row["b"]["tphl"] > row["a"]["tphl"]
-            counts[corner][2] += row["b"]["tplh"] > row["a"]["tplh"]
-    rows = [[corner, n, fall, rise] for corner, (n, fall, rise) in counts.items()]
-    table("candidates where B switching last is slower than A",
-          ["corner", "candidates", "tpHL B > A", "tpLH B > A"], rows)
+        done = [row for row in results[corner] if row is not None]
+        fall = [row["b"]["tphl"] / row["a"]["tphl"] for row in done]
+        rise = [row["b"]["tplh"] / row["a"]["tplh"] for row in done]
+        both = [row["ab"]["tphl"] / max(row["a"]["tphl"], row["b"]["tphl"]) for row in done]
+        rows.append([corner, len(done), sum(r > 1 for r in fall), f"{min(fall):.3f}-{max(fall):.3f}",
+                     sum(r > 1 for r in rise), f"{min(rise):.3f}-{max(rise):.3f}",
+                     sum(r > 1 for r in both), f"{min(both):.3f}-{max(both):.3f}"])
+    table("side state over every candidate: B switching last against A, and both together",
+          ["corner", "candidates", "tpHL B > A", "tpHL B/A", "tpLH B > A", "tpLH B/A",
+           "tpHL AB > slower single", "tpHL AB/slower single"], rows)
 
     ratios = {index: skew_ratios(results, index) for index in range(len(CANDIDATES))}
+    done = [i for i in ratios if ratios[i]]
     for corner, key, label in ((SKEW[0], "tplh", "rise"), (SKEW[1], "tphl", "fall")):
-        best = min((i for i in ratios if ratios[i]),
-                   key=lambda i: max(ratios[i][corner, arc, key] for arc in "ab"))
-        value = max(ratios[best][corner, arc, key] for arc in "ab")
-        print(f"lowest {corner[:2]}/ss {label} ratio of all candidates: {value:.2f} "
-              f"({tag(CANDIDATES[best])})")
+        best = min(done, key=lambda i: worst_ratio(ratios[i], corner, key))
+        print(f"lowest {corner[:2]}/ss {label} ratio of all candidates: "
+              f"{worst_ratio(ratios[best], corner, key):.2f} ({tag(CANDIDATES[best])})")
 
     index = CANDIDATES.index(CHOSEN)
     rows = []
@@ -718,12 +790,13 @@ def report(slews, results, reference, mismatch):
             eng(r["a"]["tphl"]), eng(r["b"]["tphl"]), eng(r["ab"]["tphl"]), eng(ref["tphl"]),
             eng(r["a"]["tplh"]), eng(r["b"]["tplh"]), eng(r["ab"]["tplh"]), eng(ref["tplh"]),
             eng(r["a"]["tf"]), eng(r["b"]["tf"]), eng(ref["tf"]),
-            eng(max(r["a"]["tr"], r["b"]["tr"])),
-            eng(max(max(r[arc]["settle_fall"], r[arc]["settle_rise"]) for arc in "ab")),
+            eng(r["a"]["tr"]), eng(r["b"]["tr"]), eng(ref["tr"]),
+            eng(max(max(r[arc]["settle_fall"], r[arc]["settle_rise"]) for arc in ARCS)),
         ])
     table(f"chosen {tag(CHOSEN)} against inv_1 at the table point",
           ["corner", "tpHL A", "tpHL B", "tpHL AB", "inv tpHL", "tpLH A", "tpLH B", "tpLH AB",
-           "inv tpLH", "fall A", "fall B", "inv fall", "rise", "settle"], rows)
+           "inv tpLH", "fall A", "fall B", "inv fall", "rise A", "rise B", "inv rise",
+           "settle"], rows)
 
     rows = []
     for corner, *_ in CORNERS:
@@ -731,13 +804,34 @@ def report(slews, results, reference, mismatch):
         if r is None:
             continue
         rows.append([corner] + [eng(r[k], "A") for k in ("leak00", "leak01", "leak10", "leak11")]
-                    + [eng(r["cin_a"], "F"), eng(r["cin_b"], "F")]
-                    + [f"{r[arc]['vm'] * 1e3:.0f}" for arc, *_ in ARCS]
-                    + [f"{min(r[arc]['nml'] for arc, *_ in ARCS) * 1e3:.0f}",
-                       f"{min(r[arc]['nmh'] for arc, *_ in ARCS) * 1e3:.0f}"])
-    table(f"chosen {tag(CHOSEN)}: leakage (AB), input capacitance, VM and noise margins",
-          ["corner", "leak 00", "leak 01", "leak 10", "leak 11", "Cin A", "Cin B",
-           "VM A", "VM B", "VM AB", "NML", "NMH"], rows)
+                    + [eng(r["cin_a"], "F"), eng(r["cin_b"], "F")])
+    table(f"chosen {tag(CHOSEN)}: leakage for inputs AB, input capacitance",
+          ["corner", "leak 00", "leak 01", "leak 10", "leak 11", "Cin A", "Cin B"], rows)
+
+    rows = []
+    for size in CONTENDERS:
+        for corner, *_ in CORNERS:
+            ref, row = sharp[corner]["ref"], sharp[corner][size]
+            rows.append([tag(size), corner, eng(sharp[corner]["slew"]),
+                         eng(row["a"]["tphl"]), eng(row["b"]["tphl"]), eng(row["ab"]["tphl"]),
+                         eng(ref["tphl"]),
+                         f"{row['a']['tphl'] / ref['tphl']:.2f} {row['b']['tphl'] / ref['tphl']:.2f}",
+                         f"{row['a']['tf'] / ref['tf']:.2f} {row['b']['tf'] / ref['tf']:.2f}",
+                         f"{row['a']['tplh'] / ref['tplh']:.2f} {row['b']['tplh'] / ref['tplh']:.2f}"])
+    table("fast ramps (both edges at the faster inv_1 slew), 4 inv_1 loads",
+          ["sizing", "corner", "ramp", "tpHL A", "tpHL B", "tpHL AB", "inv tpHL",
+           "tpHL/inv A B", "fall slew/inv A B", "tpLH/inv A B"], rows)
+
+    rows = []
+    for (corner, size), entry in curves.items():
+        rows.append([tag(size), corner]
+                    + [f"{entry[arc]['vm'] * 1e3:.0f}" for arc in ("a", "b", "inv")]
+                    + [f"{entry[arc]['nml'] * 1e3:.0f} {entry[arc]['nmh'] * 1e3:.0f}"
+                       for arc in ("a", "b", "inv")]
+                    + [f"{min(entry[arc]['gain'] for arc in SINGLE):.1f}", entry["fallbacks"]])
+    table("transfer curves, other input high (mV)",
+          ["sizing", "corner", "VM A", "VM B", "VM inv", "NML NMH A", "NML NMH B",
+           "NML NMH inv", "min gain", "op fallbacks"], rows)
 
     rows = []
     for size in CONTENDERS:
@@ -749,11 +843,11 @@ def report(slews, results, reference, mismatch):
                 rows.append([tag(size), corner, "failed"])
                 continue
             line = [tag(size), corner]
-            for arc, *_ in ARCS:
+            for arc in ARCS:
                 for key in ("tphl", "tplh"):
                     point = row[arc]["ss_point"][key]
                     line.append(f"{eng(point)} {point / ss_row[arc][key]:.2f}")
-            rows.append(line)
+            rows.append(line + ["", ""])
     for corner in SKEW:
         point = reference[corner]["ss_point"]
         rows.append(["inv_1 " + tag(INV), corner, "", "", "", "", "", "",
@@ -766,7 +860,7 @@ def report(slews, results, reference, mismatch):
     rows = []
     for (corner, size), entry in mismatch.items():
         samples = entry["samples"]
-        for arc, *_ in ARCS:
+        for arc in ARCS:
             good = [s[arc] for s in samples if s[arc] is not None]
             row = [corner, tag(size), arc, len(good)]
             for key in ("tphl", "tplh"):
@@ -774,23 +868,17 @@ def report(slews, results, reference, mismatch):
                 logs = [math.log(d) for d in delays]
                 row += [eng(statistics.median(delays)), eng(min(delays)), eng(max(delays)),
                         f"{statistics.stdev(logs):.2f}"]
-            vms = [s["vm"] for s in good if "vm" in s]
-            row += [
-                f"{min(vms) * 1e3:.0f}-{max(vms) * 1e3:.0f}",
-                f"{min(s['nml'] for s in good if 'nml' in s) * 1e3:.0f}",
-                f"{min(s['nmh'] for s in good if 'nmh' in s) * 1e3:.0f}",
-                eng(max(max(s["settle_fall"], s["settle_rise"]) for s in good)),
-                sum(1 for s in good if s["settled"]),
-            ]
+            row += [eng(max(max(s["settle_fall"], s["settle_rise"]) for s in good)),
+                    sum(1 for s in good if s["settled"])]
             rows.append(row)
     table(f"mismatch, seed {MC_SEED}, {MC_SAMPLES} copies per deck, table-point ramps, 4 inv_1 loads",
           ["corner", "sizing", "arc", "n", "tpHL med", "min", "max", "sd ln", "tpLH med", "min",
-           "max", "sd ln", "VM mV", "min NML", "min NMH", "worst settle", "settled"], rows)
+           "max", "sd ln", "worst settle", "settled"], rows)
 
     for (corner, size), entry in mismatch.items():
-        pairs = [(s["b"]["tphl"] / s["a"]["tphl"]) for s in entry["samples"]
+        pairs = [s["b"]["tphl"] / s["a"]["tphl"] for s in entry["samples"]
                  if s["a"] is not None and s["b"] is not None]
-        print(f"{corner} {tag(size)}: tpHL B/A over copies {min(pairs):.2f} to {max(pairs):.2f}, "
+        print(f"{corner} {tag(size)}: tpHL B/A over copies {min(pairs):.3f} to {max(pairs):.3f}, "
               f"B slower in {sum(p > 1 for p in pairs)} of {len(pairs)}")
 
 
@@ -806,9 +894,11 @@ def main():
     started = time.monotonic()
     slews = table_point()
     results, reference, edges, failures = sweep_study(slews)
+    curves = vtc_study()
+    sharp = sharp_study(slews)
     mismatch, mismatch_failures = mismatch_study(edges)
     path = write_csv(results)
-    report(slews, results, reference, mismatch)
+    report(slews, results, reference, curves, sharp, mismatch)
     print(f"\nevery candidate at every corner: {path}")
     print(f"run time {time.monotonic() - started:.0f} s")
 
