@@ -3,7 +3,8 @@ CARGO  ?= cargo
 ALROW  := target/release/alrow
 CONFIG := signoff/alrow.toml
 TIMED  := scripts/timed
-JOBS   ?= $(shell nproc)
+# nproc would report OMP_NUM_THREADS, which is 1 for every ngspice below
+JOBS   ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 # one thread for every ngspice run, ours and signoff's
 export OMP_NUM_THREADS := 1
