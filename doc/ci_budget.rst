@@ -6,7 +6,7 @@ CI runs ``.ci/run`` on a fresh clone: it installs what is missing and calls ``ma
 Measured times
 --------------
 
-The times below come from one ``.ci/run`` on a clean clone of main with an empty HOME, pinned to two cores with ``taskset -c 6,7`` on the 8-core development machine while other simulations shared it (so they are on the slow side). The library then held alrow__inv_1, alrow__tiehi_1, alrow__tielo_1, alrow__tap_1, alrow__fill_1 and alrow__fill_2, and ``alrow char`` ran with two workers.
+The times below come from one ``.ci/run`` on a clean clone of main with an empty HOME, pinned to two cores with ``taskset -c 6,7`` on the 8-core development machine while two other simulations shared it, so they are on the slow side. The library held alrow__inv_1, alrow__nand2_1, alrow__tiehi_1, alrow__tielo_1, alrow__tap_1, alrow__fill_1 and alrow__fill_2. In that run ``alrow char`` had one worker, because ``nproc`` reads OMP_NUM_THREADS, which the Makefile sets to 1 for ngspice. The Makefile now counts the cores without it, so the characteriser gets two workers on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -21,23 +21,23 @@ The times below come from one ``.ci/run`` on a clean clone of main with an empty
      - 5, with the build and tests
    * - cargo-build
      - ``cargo build --release``
-     - 25
+     - 26
      -
    * - cargo-test
      - unit tests, draw and characteriser tests, four independent ngspice checks
-     - 31
+     - 30
      -
    * - draw, extract
      - ``alrow draw``, ``signoff extract``
      - 3
      - 2, with the read-back
    * - py-test, readback
-     - .mag read-back tests and the read-back of every cell
-     - 7
+     - .mag read-back tests, flop checker tests, the read-back of every cell
+     - 8
      -
    * - char
-     - ``alrow char`` at tt, ss and ff
-     - 102
+     - ``alrow char`` at tt, ss and ff, one worker
+     - 278
      - 15
    * - signoff
      - ``signoff run``: drawn checks, logic at five corners, liberty, arcs, rebuilt
@@ -45,12 +45,12 @@ The times below come from one ``.ci/run`` on a clean clone of main with an empty
      - 10 + 10 + 8
    * - total
      - ``make test``
-     - 182
+     - 359
      - 60
 
-The characteriser took about 20 s for alrow__inv_1 at each corner and 6 s for each tie cell, most of it the 6 to 8 s that ngspice spends loading the kit models. A run of the same commit before the tie cells, with the machine less loaded, gave the same signoff time.
+Per corner, the characteriser took 18.8 to 23.1 s for alrow__inv_1, 56.4 to 62.0 s for alrow__nand2_1 and 5.1 to 6.8 s for each tie cell, so about 92 s for tt, 87 s for ss and 98 s for ff with one worker. Most of a tie cell's time is the 6 to 8 s that ngspice spends loading the kit models.
 
 What is not measured yet
 ------------------------
 
-The routed block, the yield and retention benches and the faults are not built, so their steps (4 min for synthesis, place and route, and 8 min for the yield samples, benches and faults) have no measured time yet. alrow__nand2_1 took 50 to 58 s a corner with four workers on the development machine, so the library at 0.3 will need the characteriser's 15 minutes.
+The routed block, the yield and retention benches and the faults are not built, so their steps (4 min for synthesis, place and route, and 8 min for the yield samples, benches and faults) have no measured time yet. Two-input cells take about three times an inverter's characterisation, and the flop's sequential characterisation is not written, so the 15 minutes of the characteriser at 0.3 are not yet shown to hold.
