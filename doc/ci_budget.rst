@@ -6,7 +6,7 @@ CI runs ``.ci/run`` on a fresh clone: it installs what is missing and calls ``ma
 Measured times
 --------------
 
-The times below come from one ``.ci/run`` on a clean clone of main with an empty HOME, pinned to two cores with ``taskset -c 6,7`` on the 8-core development machine while two other simulations shared it, so they are on the slow side. The library held alrow__inv_1, alrow__nand2_1, alrow__tiehi_1, alrow__tielo_1, alrow__tap_1, alrow__fill_1 and alrow__fill_2. In that run ``alrow char`` had one worker, because ``nproc`` reads OMP_NUM_THREADS, which the Makefile sets to 1 for ngspice. The Makefile now counts the cores without it, so the characteriser gets two workers on two cores.
+The times below come from one ``.ci/run`` on a clean clone of main with an empty HOME, pinned to two cores with ``taskset -c 6,7`` on the 8-core development machine. The library held alrow__inv_1, alrow__nand2_1, alrow__tiehi_1, alrow__tielo_1, alrow__tap_1, alrow__fill_1 and alrow__fill_2, and ``alrow char`` ran with two workers. The Makefile counts the cores with OMP_NUM_THREADS unset, because ``nproc`` reports that variable, which is 1 for every ngspice run.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The times below come from one ``.ci/run`` on a clean clone of main with an empty
      -
    * - cargo-test
      - unit tests, draw and characteriser tests, four independent ngspice checks
-     - 30
+     - 29
      -
    * - draw, extract
      - ``alrow draw``, ``signoff extract``
@@ -33,22 +33,22 @@ The times below come from one ``.ci/run`` on a clean clone of main with an empty
      - 2, with the read-back
    * - py-test, readback
      - .mag read-back tests, flop checker tests, the read-back of every cell
-     - 8
+     - 7
      -
    * - char
-     - ``alrow char`` at tt, ss and ff, one worker
-     - 278
+     - ``alrow char`` at tt, ss and ff, two workers
+     - 150
      - 15
    * - signoff
      - ``signoff run``: drawn checks, logic at five corners, liberty, arcs, rebuilt
-     - 14
+     - 18
      - 10 + 10 + 8
    * - total
      - ``make test``
-     - 359
+     - 233
      - 60
 
-Per corner, the characteriser took 18.8 to 23.1 s for alrow__inv_1, 56.4 to 62.0 s for alrow__nand2_1 and 5.1 to 6.8 s for each tie cell, so about 92 s for tt, 87 s for ss and 98 s for ff with one worker. Most of a tie cell's time is the 6 to 8 s that ngspice spends loading the kit models.
+Per corner, an earlier run of the same cells with one worker (and two other simulations sharing the machine) took 18.8 to 23.1 s for alrow__inv_1, 56.4 to 62.0 s for alrow__nand2_1 and 5.1 to 6.8 s for each tie cell, so about 92 s for tt, 87 s for ss and 98 s for ff, 278 s in all. Most of a tie cell's time is the 6 to 8 s that ngspice spends loading the kit models.
 
 What is not measured yet
 ------------------------
