@@ -47,6 +47,16 @@ pub fn signal_pin(cell: &mut Cell, name: &str, direction: Direction, rect: Rect,
     });
 }
 
+/// Device sizes in nm of a cell with one nfet size and one pfet size, as
+/// chosen in the datasheet.
+#[derive(Debug, Clone, Copy)]
+pub struct Sizing {
+    pub n_width: i64,
+    pub n_length: i64,
+    pub p_width: i64,
+    pub p_length: i64,
+}
+
 /// An error naming the cell where a drawing rule of its own is not met.
 pub fn require(cell: &str, ok: bool, what: &str) -> Result<(), crate::CellError> {
     if ok {
@@ -60,7 +70,7 @@ pub fn require(cell: &str, ok: bool, what: &str) -> Result<(), crate::CellError>
 }
 
 /// Both devices at least as wide as their models allow.
-pub fn require_models(cell: &str, size: &crate::inv::Sizing) -> Result<(), crate::CellError> {
+pub fn require_models(cell: &str, size: &Sizing) -> Result<(), crate::CellError> {
     use sky130::Device;
     require(cell, size.n_width >= Device::NfetLvt.min_width(), "nfet narrower than its model")?;
     require(cell, size.p_width >= Device::Pfet.min_width(), "pfet narrower than its model")?;
@@ -73,6 +83,8 @@ pub fn require_models(cell: &str, size: &crate::inv::Sizing) -> Result<(), crate
 /// nfets below them and the pfets above.
 #[derive(Debug, Clone, Copy)]
 pub struct GapBands {
+    /// Index of the input track and its y.
+    pub track: i64,
     pub y_in: i64,
     pub in_li_y0: i64,
     pub in_li_y1: i64,
@@ -84,7 +96,7 @@ pub struct GapBands {
 
 pub fn gap_bands(
     cell: &str,
-    size: &crate::inv::Sizing,
+    size: &Sizing,
     kit: &KitRules,
     t: &sky130::Template,
 ) -> Result<GapBands, crate::CellError> {
@@ -100,6 +112,7 @@ pub fn gap_bands(
         .max(y_in + half + kit.polylicon_space_pdiff)
         .max(in_li_y1 + kit.li_space - kit.diff_encl_licon);
     let bands = GapBands {
+        track,
         y_in,
         in_li_y0,
         in_li_y1,

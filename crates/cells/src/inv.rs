@@ -1,18 +1,9 @@
-use crate::builders::{bounds, clear_of_rails, gap_bands, licon_column, require, require_models, signal_pin, GapBands};
+use crate::builders::{bounds, clear_of_rails, gap_bands, licon_column, require, require_models, signal_pin, GapBands, Sizing};
 use crate::template::{body_pins, frame, implants};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
 use sky130::layers::*;
 use sky130::{KitRules, Template};
-
-/// Device sizes of an inverter in nm, as chosen in the datasheet.
-#[derive(Debug, Clone, Copy)]
-pub struct Sizing {
-    pub n_width: i64,
-    pub n_length: i64,
-    pub p_width: i64,
-    pub p_length: i64,
-}
 
 /// alrow__inv_1: from the schematic sizing study in the datasheet.
 pub const INV_1: Sizing = Sizing {
@@ -38,6 +29,7 @@ pub fn inverter(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Resul
         n_top,
         p_bottom,
         p_top,
+        ..
     } = gap_bands(name, &size, kit, t)?;
 
     // columns from the left edge

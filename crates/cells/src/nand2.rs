@@ -1,5 +1,4 @@
-use crate::builders::{bounds, clear_of_rails, gap_bands, licon_column, require, require_models, signal_pin, GapBands};
-use crate::inv::Sizing;
+use crate::builders::{bounds, clear_of_rails, gap_bands, licon_column, require, require_models, signal_pin, GapBands, Sizing};
 use crate::template::{body_pins, frame, implants};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
@@ -24,6 +23,7 @@ pub fn nand2(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Result<C
     require_models(name, &size)?;
     let half = kit.licon_size / 2;
     let GapBands {
+        track,
         y_in,
         in_li_y0,
         in_li_y1,
@@ -32,7 +32,6 @@ pub fn nand2(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Result<C
         p_bottom,
         p_top,
     } = gap_bands(name, &size, kit, t)?;
-    let track = (t.well_edge - t.track_offset) / t.track_pitch;
 
     // nfet stack columns
     let n_y_x0 = t.diff_keepout + kit.diff_encl_licon_one;

@@ -1,5 +1,4 @@
-use crate::builders::{bounds, clear_of_rails, licon_column, require, require_models, signal_pin};
-use crate::inv::Sizing;
+use crate::builders::{bounds, clear_of_rails, licon_column, require, require_models, signal_pin, Sizing};
 use crate::template::{body_pins, frame, implants};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
