@@ -3,11 +3,7 @@ CARGO  ?= cargo
 ALROW  := target/release/alrow
 CONFIG := signoff/alrow.toml
 TIMED  := scripts/timed
-# nproc would report OMP_NUM_THREADS, which is 1 for every ngspice below
-JOBS   ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-
-# one thread for every ngspice run, ours and signoff's
-export OMP_NUM_THREADS := 1
+JOBS   ?= $(shell nproc)
 
 .PHONY: all views cargo draw extract char readback test cargo-test py-test signoff lef lib clean
 

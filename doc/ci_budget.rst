@@ -6,7 +6,7 @@ CI runs ``.ci/run`` on a fresh clone: it installs what is missing and calls ``ma
 Measured times
 --------------
 
-The times below come from one ``.ci/run`` on a clean clone of main with an empty HOME, pinned to two cores with ``taskset -c 6,7`` on the 8-core development machine. The library held alrow__inv_1, alrow__nand2_1, alrow__tiehi_1, alrow__tielo_1, alrow__tap_1, alrow__fill_1 and alrow__fill_2, and ``alrow char`` ran with two workers. The Makefile counts the cores with OMP_NUM_THREADS unset, because ``nproc`` reports that variable, which is 1 for every ngspice run.
+The times below come from one ``.ci/run`` on a clean clone of main with an empty HOME, pinned to two cores with ``taskset -c 6,7`` on the 8-core development machine. The library held alrow__inv_1, alrow__nand2_1, alrow__tiehi_1, alrow__tielo_1, alrow__tap_1, alrow__fill_1 and alrow__fill_2, and ``alrow char`` ran with two workers. Every ngspice process, ours and signoff's, runs one thread through ``set num_threads=1`` in its .spiceinit.
 
 .. list-table::
    :header-rows: 1

@@ -23,11 +23,8 @@ impl Session {
             .map_err(|e| CharError::Io(dir.join(".spiceinit"), e))?;
         let errors = dir.join("ngspice.err");
         let err_file = File::create(&errors).map_err(|e| CharError::Io(errors.clone(), e))?;
-        // One thread per process: ngspice's OpenMP threads spin against
-        // each other when the pool already fills every core.
         let mut child = Command::new(program)
             .arg("-p")
-            .env("OMP_NUM_THREADS", "1")
             .current_dir(dir)
             .stdin(Stdio::piped())
             .stdout(Stdio::piped())

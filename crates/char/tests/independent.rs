@@ -71,7 +71,6 @@ fn run_batch(dir: &Path, name: &str, deck: &str) -> String {
     std::fs::write(&path, deck).unwrap();
     std::fs::write(dir.join(".spiceinit"), "set num_threads=1\n").unwrap();
     let out = Command::new(simulator())
-        .env("OMP_NUM_THREADS", "1")
         .arg("-b")
         .arg(&path)
         .current_dir(dir)
