@@ -254,14 +254,17 @@ def function_deck(title, corner, cells, copies, seed=None, mismatch=False, probe
 
 def run_deck(name, text, wanted):
     wanted, optional = wanted if isinstance(wanted, tuple) else (wanted, ())
-    folder = OUT / "runs"
+    folder = OUT / "runs" / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = time.monotonic()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - started
     output = log.read_text(errors="replace")
@@ -311,17 +314,16 @@ def sigma(device):
 # studies
 
 def check_chosen():
-    """The committed schematic must be the chosen candidate of the sizing rounds."""
-    number, name = CHOSEN
-    sizes, series = {n: (z, k) for n, z, k in SIZINGS[number]}[name]
-    chosen = sizing_cell(read_cdl(REFERENCE), "chosen", sizes, series)
+    """The committed schematic must be the candidate chosen in sizing round 6 (clocking.py)."""
+    from clocking import CHOSEN as name, chosen_cell
+    chosen = chosen_cell()
     cell = read_cdl(CELL)
 
     def key(device):
         return (device.name, device.drain, device.gate, device.source, device.body,
                 device.model, round(device.width, 3), round(device.length, 3))
     if sorted(map(key, chosen.devices)) != sorted(map(key, cell.devices)):
-        raise StudyError(f"{CELL} is not candidate {name} of sizing round {number}")
+        raise StudyError(f"{CELL} is not candidate {name} of sizing round 6")
 
 
 def study_function(corners=FIVE):
@@ -420,7 +422,8 @@ SIZINGS[4] = [
 ]
 SIZINGS[5] = [SIZINGS[4][1]]
 SIZING_SIGMA = {1: [0, 3, 6], 2: [0, 3, 6], 3: [0, 3, 6], 4: [0, 3, 6, 9], 5: [0, 3, 6, 9, 12]}
-CHOSEN = (4, "s7")
+# Round 5 chose s7, which round 6 of clocking.py starts from (round5.cdl)
+ROUND5_CHOSEN = (4, "s7")
 
 
 def split_foot(flop, name, sizes):
@@ -878,15 +881,8 @@ def main():
         raise StudyError("ngspice not found on PATH")
     for folder in ("runs", "waves", "results"):
         (OUT / folder).mkdir(parents=True, exist_ok=True)
-    # ngspice runs two OpenMP threads per process unless told otherwise,
-    # and OMP_NUM_THREADS alone does not change that.
-    # Several studies can start at once, and a reader that catches the file
-    # half written runs two threads, so it is replaced in one step.
-    init = OUT / "runs" / ".spiceinit"
-    if not init.is_file() or init.read_text() != "set num_threads=1\n":
-        draft = init.with_name(f".spiceinit.{os.getpid()}")
-        draft.write_text("set num_threads=1\n")
-        draft.replace(init)
+    # ngspice runs two OpenMP threads per process unless its .spiceinit says
+    # otherwise, so every run folder gets one (run_deck)
 
     WORKERS_IN_USE[0] = min(args.workers, WORKERS)
 
