@@ -266,14 +266,33 @@ def flop_name(cell):
     return KIT_FLOP if cell == KIT_FLOP else cell.name
 
 
+def study_toggle_at(cells, period=1 / CLOCK, corner="ss_n40C_0v50"):
+    """Whether each flop toggles at one period, one deck each."""
+    texts = flop_texts(cells)
+    jobs = {}
+    for cell in cells:
+        name = flop_name(cell)
+        jobs[f"toggle_{corner}_{name}_{period * 1e6:.2f}us"] = (
+            toggle_deck(f"toggle {name}", corner, texts, [(name, period)], period), ["waves.txt"])
+    results = run_all(jobs)
+    data = {}
+    for cell in cells:
+        name = flop_name(cell)
+        folder, _ = results[f"toggle_{corner}_{name}_{period * 1e6:.2f}us"]
+        passed, why = judge_toggles(folder, [(name, period)])[0]
+        data[name] = {"period": period, "corner": corner, "passed": passed, "why": why}
+    return data
+
+
 def study_period(cells, corners=COLD, grid=COARSE):
     """Shortest toggling period of each flop at each corner: a coarse grid, then a finer one."""
     texts = flop_texts(cells)
     names = [flop_name(c) for c in cells]
+    group = names[0] if len(names) == 1 else f"{names[0]}_and_{len(names) - 1}"
     jobs = {}
     for corner in corners:
         for period in grid:
-            name = f"period_{corner}_{period * 1e6:.1f}us"
+            name = f"period_{corner}_{period * 1e6:.1f}us_{group}"
             jobs[name] = (toggle_deck(name, corner, texts, [(n, period) for n in names], period), ["waves.txt"])
     results = run_all(jobs)
     found = {}
@@ -281,7 +300,7 @@ def study_period(cells, corners=COLD, grid=COARSE):
         for index, name in enumerate(names):
             passed = {}
             for period in grid:
-                deck = f"period_{corner}_{period * 1e6:.1f}us"
+                deck = f"period_{corner}_{period * 1e6:.1f}us_{group}"
                 passed[period] = judge_toggles(results[deck][0], [(n, period) for n in names])[index]
             found[(corner, name)] = passed
 
@@ -565,7 +584,10 @@ def ac_capacitance(output, steps=10):
 
 # The mismatch vector: capture of 0 from Q = 1 (the race), case 1 (a D pulse
 # while CK is low with Q = 0), capture of 1 from Q = 0 (M15 against M19 and
-# M12), then the holds and captures that follow.
+# M12), then the holds and captures that follow. The last CK-high phase is
+# eight half periods long with D falling early in it, which at fs 85 C is
+# longer than a 32.768 kHz phase, so that N1 must stay low against pfet
+# leakage through M12 and M19.
 EVENT_CYCLES = [
     ("1111", "1111", 1, []),
     ("1100", "0000", 1, [("high", "cap0_q1", 0, False)]),
@@ -574,6 +596,8 @@ EVENT_CYCLES = [
     ("1111", "1100", 1, [("low", "hold1_low", 1, True), ("high", "cap1_q1_dfall", 1, True)]),
     ("0000", "0000", 1, [("low", "hold1_d0", 1, True), ("high", "cap0_q1_held", 0, False)]),
     ("0000", "0110", 1, [("low", "hold0_low", 0, True), ("high", "cap0_q0_dpulse", 0, True)]),
+    ("0011", "1111", 1, [("high", "cap1_before_long_high", 1, False)]),
+    ("1111", "10000000", 1, [("high", "hold1_long_high", 1, True)], 8),
 ]
 EVENT_HALF = {"tt_025C_0v50": 10e-6, "ss_n40C_0v50": 200e-6, "ff_085C_0v50": 2e-6,
               "sf_n40C_0v50": 400e-6, "fs_n40C_0v50": 200e-6, "fs_085C_0v50": 2e-6}
@@ -665,6 +689,8 @@ MC_SEEDS = {
     ("ss_n40C_0v50", "pair"): [61001, 61002], ("ss_n40C_0v50", "ideal"): [61011, 61012],
     ("sf_n40C_0v50", "pair"): [62001, 62002], ("sf_n40C_0v50", "ideal"): [62011, 62012],
     ("fs_n40C_0v50", "pair"): [63001, 63002], ("fs_n40C_0v50", "ideal"): [63011, 63012],
+    # the hold of a 1 through a long CK-high phase, where pfet leakage is worst
+    ("fs_085C_0v50", "pair"): [64001, 64002],
 }
 
 
@@ -675,9 +701,12 @@ def study_mismatch(cell, corners=COLD, clocks=("pair", "ideal"), copies=MC_COPIE
     texts = [subckt(read_cdl(INV)), subckt(read_cdl(NAND)), subckt(cell)]
     jobs, plan = {}, {}
     for corner in corners:
-        for clock in clocks:
+        drives = [clock for clock in clocks if (corner, clock) in seeds]
+        if not drives:
+            raise StudyError(f"no mismatch seeds for {corner} with a {' or '.join(clocks)} CK")
+        for clock in drives:
             for seed in seeds[(corner, clock)]:
-                deck = f"mc_{corner}_{clock}_{seed}"
+                deck = f"mc_{corner}_{clock}_{seed}_{cell.name}"
                 text, built, wanted = event_deck(f"{cell.name} mismatch {corner} {clock} CK seed {seed}", corner,
                                                  texts, [(cell.name, "")] * copies, clock, mismatch=True, seed=seed)
                 jobs[deck] = (text, [])
@@ -728,30 +757,38 @@ def study_draws(cell, seed=MC_SEEDS[("ss_n40C_0v50", "pair")][0]):
 RACE_SHIFTS = {"M18": 1, "M17": 1, "M16": -1, "M18B": -1}
 
 
-def race_devices(cell):
-    """Every device of the two racing branches, stack members and fingers included."""
+# The devices that keep N1 low through a long CK-high phase after a capture
+# of 1 at fs 85 C, and the sense of a shift that helps N1 rise: the pfets
+# that leak into N1 stronger, its pull-down and M17 weaker.
+HOLD_SHIFTS = {"M12": -1, "M19": -1, "M16": 1, "M18B": 1, "M17": -1}
+
+
+def race_devices(cell, senses=None):
+    """Every device of the named groups, stack members and fingers included."""
+    senses = RACE_SHIFTS if senses is None else senses
     found = []
     for device in cell.devices:
         base = device.name.split("_")[0]
-        if base in RACE_SHIFTS:
-            found.append((device.name, RACE_SHIFTS[base]))
+        if base in senses:
+            found.append((device.name, senses[base]))
     return found
 
 
-def study_race_shifts(cells, corner="sf_n40C_0v50", clock="pair", count=3):
+def study_race_shifts(cells, corner="sf_n40C_0v50", clock="pair", count=3, senses=None):
     """Every event with CK from our own driver pair, with no shift, with M17 raised by
-    count sigma of the M16-M17 pair, and with each race device alone shifted by count
-    of its own sigma against the capture of 0."""
+    count sigma of the M16-M17 pair, and with each device of the group alone shifted
+    by count of its own sigma in the harmful sense (RACE_SHIFTS: against the capture
+    of 0 from Q = 1; HOLD_SHIFTS: against a 1 held through a long CK-high phase)."""
     jobs, plan = {}, {}
     for cell in cells:
-        devices = race_devices(cell)
+        devices = race_devices(cell, senses)
         texts = [subckt(read_cdl(INV)), subckt(read_cdl(NAND)), subckt(cell, tuple(name for name, _ in devices))]
         labels = [("none", "")]
         labels.append((f"M17 +{count} pair sigma", f"off_m17={count * race_pair_sigma(cell):.5g}"))
         for name, sense in devices:
             shift = sense * count * sigma(cell.device(name))
             labels.append((f"{name} {'+' if sense > 0 else '-'}{count} sigma", f"off_{name.lower()}={shift:.5g}"))
-        deck = f"race_{corner}_{clock}_{cell.name}"
+        deck = f"shifts_{corner}_{clock}_{cell.name}"
         text, built, wanted = event_deck(deck, corner, texts, [(cell.name, params) for _, params in labels], clock)
         jobs[deck] = (text, [])
         plan[deck] = (cell.name, labels, built, wanted)
@@ -792,33 +829,48 @@ def study_leakage(cells, corner="ff_085C_0v50"):
 
 
 def study_round(names):
-    """Every figure of a sizing round for each candidate, from one set of runs."""
+    """Every figure of a sizing round for each candidate that qualifies, from one set of runs.
+    A candidate qualifies when it passes every event at sf -40 C with a driven CK, with M17 raised
+    by 3 sigma of the M16-M17 pair or one race device shifted by 3 of its own sigma (RACE_SHIFTS);
+    every event of the function vector at the six corners with M17 at 0 and 3 sigma of the pair;
+    and every event at fs 85 C with a driven CK and one device of HOLD_SHIFTS shifted by 3 sigma
+    (the review's finding that a 1 was lost through a long CK-high phase there). A candidate that
+    fails is dropped and gets no figures."""
     cells = base_cells(names)
     data = {cell.name: {"gate_um2": gate_area(cell), "ck_gate_um2": gate_area(cell, "CK"),
                         "devices": len(cell.devices)} for cell in cells}
-
-    # qualification: every event at six corners (M17 at 0 and 3 sigma of the pair), and every
-    # event at sf with a driven CK, M17 raised and each race device shifted alone by 3 sigma
-    function = study_events(cells, list(CORNERS), (0, 3), vector="function")
+    # the shifted runs at sf first, then the function vector for the candidates that passed them
     race = study_race_shifts(cells)
     for cell in cells:
         row = data[cell.name]
-        failed = []
-        for corner, counts in function[cell.name].items():
-            for count, result in counts.items():
-                failed += [f"{event} at {corner}, {count} sigma" for event in result["failed"]]
-        for label, result in race[cell.name].items():
-            failed += [f"{event} at sf_n40C_0v50 with driven CK, {label}" for event in result["failed"]]
-        row["failed"] = failed
-        row["qualified"] = not failed
+        row["failed"] = [f"{event} at sf_n40C_0v50 with driven CK, {label}"
+                         for label, result in race[cell.name].items() for event in result["failed"]]
         row["race"] = race[cell.name]
         row["case1_peak_mv"] = max((r["case1_peak"] or 0) * 1e3 for r in race[cell.name].values())
-
-    # figures
-    energy = study_energy(cells, "tt_025C_0v50", 1 / CLOCK)
-    leakage = study_leakage(cells)
-    periods = study_period(cells, COLD, ROUND_GRID)
+    survivors = [cell for cell in cells if not data[cell.name]["failed"]]
+    function = study_events(survivors, list(CORNERS), (0, 3), vector="function") if survivors else {}
+    hold = study_race_shifts(survivors, "fs_085C_0v50", senses=HOLD_SHIFTS) if survivors else {}
     for cell in cells:
+        row = data[cell.name]
+        for corner, counts in function.get(cell.name, {}).items():
+            for count, result in counts.items():
+                row["failed"] += [f"{event} at {corner}, {count} sigma" for event in result["failed"]]
+        if cell.name in hold:
+            row["hold"] = hold[cell.name]
+            row["hold_failed"] = sorted(label for label, result in hold[cell.name].items() if result["failed"])
+            row["failed"] += [f"{event} at fs_085C_0v50 with driven CK, {label}"
+                              for label, result in hold[cell.name].items() for event in result["failed"]]
+        row["qualified"] = not row["failed"]
+    qualified = [cell for cell in cells if data[cell.name]["qualified"]]
+    if not qualified:
+        return data
+
+    # figures of the qualified candidates
+    energy = study_energy(qualified, "tt_025C_0v50", 1 / CLOCK)
+    leakage = study_leakage(qualified)
+    periods = study_period(qualified, COLD, ROUND_GRID)
+    toggles = study_toggle_at(qualified, 1 / CLOCK)
+    for cell in qualified:
         row = data[cell.name]
         rows = energy[cell.name]["rows"]
         row["ck_fF"] = rows["d0"]["ck_capacitance"] * 1e15
@@ -830,6 +882,7 @@ def study_round(names):
         row["period_us"] = {corner: (r["period"] * 1e6 if r["period"] else None)
                             for corner, r in periods[cell.name].items()}
         row["periods_tested"] = periods[cell.name]
+        row["at32k"] = toggles[cell.name]["passed"]
     return data
 
 
@@ -859,6 +912,40 @@ def screen(cells):
     return summary
 
 
+# device current per micron
+
+DEVICE_WIDTHS = [0.42, 0.5, 0.55, 0.6, 0.65, 0.75, 0.84, 1.0, 1.65]
+
+
+def study_device_current(corners=("tt_025C_0v50", "ss_n40C_0v50", "sf_n40C_0v50", "fs_n40C_0v50", "ff_085C_0v50")):
+    """On-current per micron of one finger of pfet_01v8 (L = 0.15 um) and nfet_01v8_lvt
+    (L = 0.5 um) against width, |Vgs| = |Vds| = 0.5 V."""
+    jobs = {}
+    for corner in corners:
+        lines = header(f"device current per micron, {corner}", corner) + [f"vdd vdd 0 {VDD}"]
+        for index, width in enumerate(DEVICE_WIDTHS):
+            lines += [f"vs{index} s{index} 0 0", f"xp{index} s{index} 0 vdd vdd sky130_fd_pr__pfet_01v8 w={width} l=0.15",
+                      f"vn{index} dn{index} 0 {VDD}", f"xn{index} dn{index} vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w={width} l=0.5"]
+        control = ["op"] + [f"print i(vs{index}) i(vn{index})" for index in range(len(DEVICE_WIDTHS))]
+        jobs[f"devices_{corner}"] = ("\n".join(lines + [".control", *control, ".endc", ".end", ""]), [])
+    data = {}
+    for name, (_, output) in run_all(jobs).items():
+        wanted = [f"i(v{kind}{index})" for index in range(len(DEVICE_WIDTHS)) for kind in ("s", "n")]
+        values = {}
+        for line in output.splitlines():
+            key, _, value = line.partition("=")
+            if key.strip() in wanted:
+                values[key.strip()] = abs(float(value))
+        missing = [key for key in wanted if key not in values]
+        if missing:
+            raise StudyError(f"{name}: no value for {', '.join(missing)}")
+        data[name.removeprefix("devices_")] = {
+            f"{width}": {"pfet_nA_per_um": values[f"i(vs{index})"] / width * 1e9,
+                         "nfet_nA_per_um": values[f"i(vn{index})"] / width * 1e9}
+            for index, width in enumerate(DEVICE_WIDTHS)}
+    return data
+
+
 # round report
 
 REPORT_TABLE = ROOT / "doc" / "dfxtp_1_round6.rst"
@@ -868,11 +955,12 @@ GENERATOR = "python3 benches/flop/clocking.py report"
 
 def report_table(data):
     """An RST list-table of the qualified candidates, least 0% sum first."""
-    lines = [f".. generated by {GENERATOR} from build/flop/clocking/results/round6.json", "",
+    lines = [f".. generated by {GENERATOR} from build/flop/clocking/results/round6*.json", "",
              ".. list-table::", "   :header-rows: 1", ""]
     head = ["candidate", "devices", "gate area (um2)", "CK gate area (um2)", "CK pin (fF)",
             "sum at 0% (fJ)", "sum at 10% (fJ)", "leakage at ff, mean (nA)",
-            "period at ss (us)", "period at sf (us)", "period at fs (us)"]
+            "period at ss (us)", "toggles at 30.52 us, ss", "period at sf (us)", "period at fs (us)",
+            "1 held at fs 85 C, one device 3 sigma"]
     rows = []
     for name, row in sorted(data.items(), key=lambda item: item[1].get("sum_0pct_fJ", math.inf)):
         if not row["qualified"]:
@@ -881,12 +969,20 @@ def report_table(data):
 
         def period(corner):
             value = periods.get(corner)
-            return "none found" if value is None else f"{value:.1f}"
+            if value is None:
+                return "none found"
+            tested = row.get("periods_tested", {}).get(corner, {})
+            # the shortest period of the grid passed, so the flop may toggle faster still
+            if tested and tested.get("failing_below") is None:
+                return f"{value:.1f} or less"
+            return f"{value:.1f}"
         label = f"**{name}** (chosen)" if name == "alrow__dfxtp_1" or name == CHOSEN else name
         rows.append([label, str(row["devices"]), f"{row['gate_um2']:.2f}", f"{row['ck_gate_um2']:.3f}",
                      f"{row['ck_fF']:.2f}", f"{row['sum_0pct_fJ']:.3f}", f"{row['sum_10pct_fJ']:.3f}",
-                     f"{row['leakage_ff_mean_nA']:.2f}", period("ss_n40C_0v50"), period("sf_n40C_0v50"),
-                     period("fs_n40C_0v50")])
+                     f"{row['leakage_ff_mean_nA']:.2f}", period("ss_n40C_0v50"),
+                     {True: "yes", False: "no"}.get(row.get("at32k"), "not run"), period("sf_n40C_0v50"),
+                     period("fs_n40C_0v50"),
+                     "holds" if not row["hold_failed"] else "lost with " + ", ".join(row["hold_failed"])])
     for cells in [head] + rows:
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
@@ -913,7 +1009,7 @@ def report_plot(data, width=640, height=420):
 
     def y(value):
         return height - bottom - (value - y_low) / (y_high - y_low) * (height - top - bottom)
-    out = [f"<!-- generated by {GENERATOR} from build/flop/clocking/results/round6.json -->",
+    out = [f"<!-- generated by {GENERATOR} from build/flop/clocking/results/round6*.json -->",
            f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
            f'font-family="sans-serif" font-size="11">',
            f'<rect width="{width}" height="{height}" fill="white"/>',
@@ -949,17 +1045,27 @@ def report_plot(data, width=640, height=420):
 
 
 def write_report():
-    source = OUT / "results" / "round6.json"
-    if not source.is_file():
-        raise StudyError(f"{source} is missing: run the round first")
-    data = json.loads(source.read_text())
+    sources = sorted((OUT / "results").glob("round6*.json"))
+    if not sources:
+        raise StudyError(f"no {OUT / 'results' / 'round6*.json'}: run the round first")
+    data = {}
+    for source in sources:
+        for name, row in json.loads(source.read_text()).items():
+            if name in data:
+                raise StudyError(f"candidate {name} is in two parts of the round ({source.name})")
+            # a part run before the hold at fs 85 C was judged: judge it here the same way
+            if row.get("qualified") and row.get("hold_failed"):
+                row["failed"] = row["failed"] + [f"hold1 at fs_085C_0v50 with driven CK, {label}"
+                                                 for label in row["hold_failed"]]
+                row["qualified"] = False
+            data[name] = row
     REPORT_TABLE.write_text(report_table(data))
     REPORT_PLOT.write_text(report_plot(data))
     return {"table": str(REPORT_TABLE), "plot": str(REPORT_PLOT)}
 
 
 # The candidate of round 6 that the committed schematic holds
-CHOSEN = "i1"
+CHOSEN = "n8"
 
 
 def chosen_cell():
@@ -1132,14 +1238,75 @@ CANDIDATES.update({
            "extra": KEEPER},
 })
 
+# Round 6j: at fs 85 C, through a CK-high phase after a capture of 1 with D
+# back at 0, pfet leakage through M12 and M19 lifted N1 against the short
+# M16 and M18B stacks, so the flop lost its 1 (i1 fails there). A longer M19
+# leaks a thirtieth as much, and longer M16 devices are ten times stronger
+# there, while the race at sf with a driven CK is set by the clocked feet.
+I1 = {"stacks": {"M16": 2, "M18B": 2}, "fingers": {"M6": 2, "M1": 2}, "extra": KEEPER}
+M19L = {"M19": (0.42, 0.25)}
+CANDIDATES.update({
+    "j1": {**I1, "sizes": {**H1, **M19L, "M16": (0.42, 0.5)}},
+    "j2": {**I1, "sizes": {**H1, **M19L, "M16": (0.42, 0.5), "M18B": (0.42, 0.25)}},
+    "j3": {**I1, "sizes": {**H1, **M19L, "M16": (0.42, 0.5), "M18": (0.42, 0.35)}},
+    "j4": {**I1, "sizes": {**H1, **M19L, "M16": (0.42, 0.5), "M18B": (0.42, 0.25), "M18": (0.42, 0.35)}},
+    "j5": {**I1, "sizes": {**H1, **M19L}},
+    "j6": {**I1, "sizes": {**H1, **M19L, "M16": (0.42, 0.5), "M12": (0.5, 0.15)}},
+})
+
+# Round 6m: j5 (i1 with a longer M19) still lost its 1 at fs 85 C with M12
+# 3 sigma leakier, because four short nfets in series carry about 3 nA
+# there, so the N1 branch gets long devices and fewer of them.
+J5 = {**H1, **M19L}
+LONG = (0.42, 0.5)
+CANDIDATES.update({
+    "m1": {**I1, "stacks": {"M16": 1, "M18B": 1}, "sizes": {**J5, "M16": LONG, "M18B": LONG}},
+    "m2": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": {**J5, "M16": LONG, "M18B": LONG}},
+    "m3": {**I1, "stacks": {"M16": 2, "M18B": 2}, "sizes": {**J5, "M16": LONG, "M18B": LONG}},
+    "m4": {**I1, "stacks": {"M16": 1, "M18B": 1}, "sizes": {**J5, "M16": LONG, "M18B": LONG},
+           "fingers": {"M6": 2, "M1": 2, "M18": 2}},
+    "m5": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": {**J5, "M16": LONG, "M18B": LONG, "M18": (0.42, 0.35)}},
+    "m6": {**I1, "stacks": {"M16": 1, "M18B": 1}, "sizes": {**J5, "M16": LONG, "M18B": LONG, "M18": LONG}},
+    "m7": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": {**J5, "M16": (0.42, 0.35), "M18B": (0.42, 0.35)}},
+    "m8": {**I1, "stacks": {"M16": 1, "M18B": 1}, "sizes": {**J5, "M16": LONG, "M18B": LONG, "M12": (0.5, 0.15)}},
+})
+
+
+# Round 6n: the j5 hold at fs 85 C fails with M12 3 sigma leakier because
+# N1 is held low by four short nfets in series; fewer devices in the N1
+# pull-down hold it with more current, and the race at sf that a shorter
+# stack loses is given back to the N2 branch by a stronger M18.
+CANDIDATES.update({
+    "n1": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": dict(J5)},
+    "n2": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": {**J5, "M18": SHORT}},
+    "n3": {**I1, "stacks": {"M16": 1, "M18B": 1}, "sizes": {**J5, "M18": SHORT}},
+    "n4": {**I1, "stacks": {"M16": 1, "M18B": 1}, "sizes": dict(J5), "fingers": {"M6": 2, "M1": 2, "M18": 2}},
+    "n5": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": {**J5, "M12": SHORT}},
+    "n6": {**I1, "stacks": {"M16": 2, "M18B": 1}, "sizes": {**J5, "M18": SHORT}},
+    "n7": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": {**J5, "M18": SHORT, "M12": SHORT}},
+})
+
+# Round 6n, second step: with one M16 the race at sf fails with M18 alone
+# 3 sigma weaker, and with one M18B it fails with M18B 3 sigma stronger, so
+# M18 gets a second finger; and j5 with a narrower M12, which leaks less.
+CANDIDATES.update({
+    "n8": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": dict(J5), "fingers": {"M6": 2, "M1": 2, "M18": 2}},
+    "n9": {**I1, "stacks": {"M16": 2, "M18B": 1}, "sizes": dict(J5), "fingers": {"M6": 2, "M1": 2, "M18": 2}},
+    "n10": {**I1, "sizes": {**J5, "M12": SHORT}},
+    "n11": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": {**J5, "M18": (0.84, 0.25)}},
+    "n12": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": {**J5, "M18": (0.65, 0.25)}},
+    "n13": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": {**J5, "M18": (0.55, 0.25)}},
+})
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("study", choices=["period", "setup", "energy", "capacitance", "events", "function",
-                                          "screen", "mismatch", "draws", "round", "report"])
+                                          "screen", "mismatch", "draws", "round", "report", "at32k", "devices"])
     parser.add_argument("--cell", action="append", help="cell, round5, a candidate or the kit flop")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--period", type=float)
+    parser.add_argument("--part", help="round: a name for this part of the round's results")
+    parser.add_argument("--kit-period", type=float, help=f"period of {KIT_FLOP} in the energy study")
     parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args()
     WORKERS_IN_USE[0] = args.workers
@@ -1153,7 +1320,11 @@ def main():
         data = study_setup(cells, args.corner or COLD)
     elif args.study == "energy":
         corner = (args.corner or ["tt_025C_0v50"])[0]
-        data = study_energy(cells, corner, args.period or 1 / CLOCK)
+        periods = {flop_name(c): args.period or 1 / CLOCK for c in cells}
+        if args.kit_period:
+            periods[KIT_FLOP] = args.kit_period
+        # at ss -40 C D is held only (the kit's flop works there only at its own, longer period)
+        data = study_energy(cells, corner, activity=corner != "ss_n40C_0v50", periods=periods)
     elif args.study == "events":
         data = study_events(cells, args.corner or COLD, (0, 3, 6))
     elif args.study == "function":
@@ -1163,19 +1334,29 @@ def main():
     elif args.study == "round":
         data = study_round(args.cell)
         (OUT / "results").mkdir(parents=True, exist_ok=True)
-        (OUT / "results" / "round6.json").write_text(json.dumps(data, indent=1, sort_keys=True, default=str))
+        (OUT / "results" / f"round6{'_' + args.part if args.part else ''}.json").write_text(json.dumps(data, indent=1, sort_keys=True, default=str))
+    elif args.study == "at32k":
+        data = study_toggle_at(cells, 1 / CLOCK, (args.corner or ["ss_n40C_0v50"])[0])
+        (OUT / "results").mkdir(parents=True, exist_ok=True)
+        (OUT / "results" / "at32k.json").write_text(json.dumps(data, indent=1, sort_keys=True))
     elif args.study == "report":
         data = write_report()
     elif args.study == "mismatch":
         data = study_mismatch(cells[0], args.corner or COLD)
     elif args.study == "draws":
         data = study_draws(cells[0])
+    elif args.study == "devices":
+        data = study_device_current(args.corner or ("tt_025C_0v50", "ss_n40C_0v50", "sf_n40C_0v50",
+                                                    "fs_n40C_0v50", "ff_085C_0v50"))
     else:
         texts = flop_texts(cells)
         jobs = {f"cap_{flop_name(c)}": (ac_capacitance_deck("ck capacitance", "tt_025C_0v50", texts, flop_name(c)), [])
                 for c in cells}
         data = {name: ac_capacitance(output) for name, (_, output) in run_all(jobs).items()}
     (OUT / "results").mkdir(parents=True, exist_ok=True)
+    if args.study not in ("round", "at32k", "report"):
+        tag = "_".join([args.study, *(args.cell or ["cell"]), *(args.corner or [])])
+        (OUT / "results" / f"{tag}.json").write_text(json.dumps(data, indent=1, sort_keys=True, default=str))
     print(json.dumps(data, indent=1, sort_keys=True, default=str))
     print(f"run time {time.monotonic() - started:.0f} s", file=sys.stderr)
 

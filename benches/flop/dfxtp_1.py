@@ -86,6 +86,9 @@ CYCLES = [
     ("1111", "1001", 1, [("high", "cap1_q1_dpulse", 1, True)]),
     ("1100", "0000", 1, [("high", "cap0_q1_late_d", 0, False)]),
     ("0000", "0000", 1, [("low", "hold0_end", 0, True)]),
+    ("0011", "1111", 1, [("high", "cap1_before_long_high", 1, False)]),
+    ("1111", "10000000", 1, [("high", "hold1_long_high", 1, True)], 8),
+    ("0000", "0000", 1, [("high", "cap0_after_long_high", 0, False)]),
 ]
 
 # The 300-copy decks stop after the D pulse cases to save run time, because
@@ -112,14 +115,16 @@ class Vector:
 
     def build(self):
         time_now = self.start
-        for low, high, stretch, events in self.cycles:
+        for low, high, stretch, events, *rest in self.cycles:
+            # an optional fifth field stretches the CK-high phase
+            high_stretch = rest[0] if rest else 1
             span = {"low": (time_now, time_now + stretch * self.half)}
-            span["high"] = (span["low"][1], span["low"][1] + self.half)
+            span["high"] = (span["low"][1], span["low"][1] + high_stretch * self.half)
             for phase, pattern in (("low", low), ("high", high)):
                 begin, end = span[phase]
-                quarter = (end - begin) / 4
+                step = (end - begin) / len(pattern)
                 for index, bit in enumerate(pattern):
-                    self.d_levels.append((begin + index * quarter, int(bit)))
+                    self.d_levels.append((begin + index * step, int(bit)))
             edge = span["high"][0]
             for phase, name, level, watch in events:
                 self.events.append(Event(name, level, watch))

@@ -25,21 +25,22 @@ M2 N2 N3 b VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 M21 N2 DB h VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 M22 h N3 VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 
-* N1 and N2 held while CK is high
-M19 N1 N2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+* N1 and N2 held while CK is high. M19 is long because at fs 85 C its
+* off-current, with M12's, lifted a low N1 through a long CK-high phase.
+M19 N1 N2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.25
 M20 N2 N1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 
-* M16 only holds N1 low. It is two short devices in series on a foot of its
-* own, weak at every corner, so that N2 wins the race at the edge without a
-* wide clocked device. With a slowly rising CK at sf the race is decided by
-* the two clocked feet, so M16's foot is two short devices in series too.
-M16 N1 N2 m16_s1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
-M16_1 m16_s1 N2 c VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+* M16 only holds N1 low, on a clocked foot of its own (added) that is two
+* short devices in series. At sf -40 C with a slowly rising CK the race at
+* the edge is decided by the feet M18B and M18, so M18B is weak and M18 has
+* two fingers. A longer stack would lose N1 to pfet leakage at fs 85 C.
+M16 N1 N2 c VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 M18B c CK m18b_s1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 M18B_1 m18b_s1 CK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 
 * N2 discharge at the rising edge, clocked device on top
 M18 N2 CK g VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.25
+M18_f1 N2 CK g VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.25
 M17 g N1 VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5
 
 * N3 stage. The node between M4 and M5 is dn, because SPICE and LVS read d

@@ -1,6 +1,7 @@
 //! The alrow12 row template and the cells drawn on it.
 
 pub mod builders;
+pub mod dfxtp;
 pub mod fill;
 pub mod inv;
 pub mod nand2;
@@ -25,11 +26,12 @@ pub enum CellError {
 }
 
 /// Every cell that `alrow draw` knows, in library order.
-pub const NAMES: [&str; 7] = [
+pub const NAMES: [&str; 8] = [
     "alrow__inv_1",
     "alrow__nand2_1",
     "alrow__tiehi_1",
     "alrow__tielo_1",
+    "alrow__dfxtp_1",
     "alrow__tap_1",
     "alrow__fill_1",
     "alrow__fill_2",
@@ -42,6 +44,7 @@ pub fn draw(name: &str, kit: &KitRules, t: &Template) -> Result<Cell, CellError>
         "alrow__nand2_1" => nand2::nand2(name, nand2::NAND2_1, kit, t)?,
         "alrow__tiehi_1" => tie::tie(name, tie::Tie::High, tie::TIE_1, kit, t)?,
         "alrow__tielo_1" => tie::tie(name, tie::Tie::Low, tie::TIE_1, kit, t)?,
+        "alrow__dfxtp_1" => dfxtp::dfxtp(name, &dfxtp::DFXTP_1, kit, t)?,
         "alrow__tap_1" => tap::tap(name, kit, t)?,
         "alrow__fill_1" => fill::fill(name, 1, kit, t),
         "alrow__fill_2" => fill::fill(name, 2, kit, t),

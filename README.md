@@ -23,11 +23,12 @@ Cells drawn so far:
 | alrow__nand2_1 | Y = !(A & B) | 5 | CORE |
 | alrow__tiehi_1 | HI = 1 | 3 | CORE |
 | alrow__tielo_1 | LO = 0 | 3 | CORE |
+| alrow__dfxtp_1 | Q takes D at the rising edge of CK | 23 | CORE |
 | alrow__tap_1 | ntap on VPWR, ptap on VGND | 1 | CORE WELLTAP |
 | alrow__fill_1 | filler | 1 | CORE SPACER |
 | alrow__fill_2 | filler | 2 | CORE SPACER |
 
-Every cell has GDS, a Magic .mag, LEF, a CDL schematic and a Verilog model. The flip-flop alrow__dfxtp_1 has its schematic, model and study (doc/datasheet.rst) but no layout yet. The cells with outputs also have Liberty at tt_025C_0v50, ss_n40C_0v50 and ff_085C_0v50 (lib/), characterised by `alrow char` on the netlists that `signoff extract` writes.
+Every cell has GDS, a Magic .mag, LEF, a CDL schematic and a Verilog model. The combinational and tie cells also have Liberty at tt_025C_0v50, ss_n40C_0v50 and ff_085C_0v50 (lib/), characterised by `alrow char` on the netlists that `signoff extract` writes. The flip-flop alrow__dfxtp_1 has no Liberty yet; its sequential characterisation is listed on signoff/pending, and its schematic study (benches/flop, doc/datasheet.rst) stands in for its timing until then.
 
 Row cells have no taps of their own. OpenROAD's tapcell places alrow__tap_1 with `-distance 14.54`, which keeps every diffusion within the 15 um of the latch-up rules. The template is described in doc/template.rst, the cell sizing and figures in doc/datasheet.rst, the project's record of the plan's design review in doc/design_review.rst and the CI step times in doc/ci_budget.rst. Everything that is not built or not met yet is listed, with its reason, in signoff/pending.
 
