@@ -26,6 +26,15 @@ class Table(unittest.TestCase):
         self.assertNotIn("* - x", text)
         self.assertIn("x (case1 at sf_n40C_0v50, 3 sigma)", text)
 
+    def test_dropped_names_its_most_telling_event_in_either_order(self):
+        for failed in (["cap0_q0_dpulse at sf, M18 +3 sigma", "cap0_q1 at sf, M18 +3 sigma", "case1 at fs, none"],
+                       ["cap0_q1 at sf, M18 +3 sigma", "cap0_q0_dpulse at sf, M18 +3 sigma", "case1 at fs, none"]):
+            self.assertEqual(clocking.first_failure(failed), "cap0_q1 and 1 more at sf, M18 +3 sigma")
+
+    def test_dropped_without_a_failure_fails(self):
+        with self.assertRaises(StudyError):
+            clocking.first_failure([])
+
     def test_missing_period_is_said(self):
         self.assertIn("none found", report_table({"a": row(1.2, 40)}))
 
