@@ -2,8 +2,9 @@
 .SUBCKT alrow__dfxtp_1 CK D VGND VNB VPB VPWR Q
 *.PININFO CK:I D:I VGND:I VNB:I VPB:I VPWR:I Q:O
 
-* The kit's pfet carries the most current per micron near W = 0.6 um, so a
-* strong pfet is drawn as fingers of 0.5 to 0.6 um (NAME_f1 is the second).
+* A second finger is named NAME_f1. At ss and tt the kit's pfet carries the
+* most current per micron near W = 0.6 um, so a strong pfet is drawn as
+* fingers of 0.5 to 0.6 um.
 
 * input inverter, N1 stage
 M11 DB D VPWR VPB sky130_fd_pr__pfet_01v8 W=0.6 L=0.15
