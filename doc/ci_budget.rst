@@ -6,7 +6,7 @@ CI runs ``.ci/run`` on a fresh clone: it installs what is missing and calls ``ma
 Measured times
 --------------
 
-The times below come from one ``.ci/run`` on a clean clone of main (commit 1b04571) with an empty HOME, pinned to two cores with ``taskset -c 6,7`` on the 8-core development machine, while two ngspice mismatch decks of the flop study ran on other cores. The library held alrow__inv_1, alrow__nand2_1, alrow__tiehi_1, alrow__tielo_1, alrow__dfxtp_1, alrow__tap_1, alrow__fill_1 and alrow__fill_2, and ``alrow char`` ran with two workers. The flop is drawn, extracted and judged by signoff's drawn and logic checks, but not yet characterised. Every ngspice process, ours and signoff's, runs one thread through ``set num_threads=1`` in its .spiceinit.
+The times below come from one ``.ci/run`` on a clean clone of main (commit 28df7ee) with an empty HOME, pinned to two cores with ``taskset -c 6,7`` on the 8-core development machine, with nothing else running. The library held alrow__inv_1, alrow__nand2_1, alrow__tiehi_1, alrow__tielo_1, alrow__dfxtp_1, alrow__tap_1, alrow__fill_1 and alrow__fill_2, and ``alrow char`` ran with two workers. The flop is drawn, extracted and judged by signoff's drawn and logic checks, but not yet characterised. Every ngspice process, ours and signoff's, runs one thread through ``set num_threads=1`` in its .spiceinit.
 
 .. list-table::
    :header-rows: 1
@@ -21,34 +21,34 @@ The times below come from one ``.ci/run`` on a clean clone of main (commit 1b045
      - 5, with the build and tests
    * - cargo-build
      - ``cargo build --release``
-     - 43
+     - 47
      -
    * - cargo-test
      - unit tests, draw and characteriser tests, four independent ngspice checks
-     - 48
+     - 56
      -
    * - draw, extract
      - ``alrow draw``, ``signoff extract``
-     - 5
+     - 6
      - 2, with the read-back
    * - py-test, readback
      - .mag read-back tests, the flop's checker, measurement and report tests, its pin-charge tests (ngspice), the read-back of every cell
-     - 41
+     - 61
      -
    * - char
      - ``alrow char`` at tt, ss and ff, two workers
-     - 213
+     - 243
      - 15
    * - signoff
      - ``signoff run``: drawn checks, logic at five corners (the flop with 150 us steps), liberty, arcs, rebuilt
-     - 40
+     - 26
      - 10 + 10 + 8
    * - total
      - ``make test``
-     - 390
+     - 440
      - 60
 
-The previous run, before the flop was drawn, took 233 s. The char step characterised the same cells as then, and we put its rise from 150 s to 213 s down to the other simulations on the machine, which were not stopped for this run.
+The previous run, before the flop was drawn, took 233 s. The char step ran the same twelve jobs as then, and it took 150 s then, 213 s in a run of commit 1b04571 while two other simulations shared the machine, and 243 s here. We have not found the cause of that spread.
 
 Per corner, an earlier run of the same cells with one worker (and two other simulations sharing the machine) took 18.8 to 23.1 s for alrow__inv_1, 56.4 to 62.0 s for alrow__nand2_1 and 5.1 to 6.8 s for each tie cell, so about 92 s for tt, 87 s for ss and 98 s for ff, 278 s in all. Most of a tie cell's time is the 6 to 8 s that ngspice spends loading the kit models.
 
