@@ -58,14 +58,18 @@ pub struct Sizing {
 }
 
 /// An error naming the cell where a drawing rule of its own is not met.
+pub fn does_not_fit(cell: &str, what: &str) -> crate::CellError {
+    crate::CellError::DoesNotFit {
+        cell: cell.into(),
+        what: what.into(),
+    }
+}
+
 pub fn require(cell: &str, ok: bool, what: &str) -> Result<(), crate::CellError> {
     if ok {
         Ok(())
     } else {
-        Err(crate::CellError::DoesNotFit {
-            cell: cell.into(),
-            what: what.into(),
-        })
+        Err(does_not_fit(cell, what))
     }
 }
 

@@ -1,4 +1,4 @@
-use crate::builders::{bounds, clear_of_rails, licon_column, require, signal_pin};
+use crate::builders::{bounds, clear_of_rails, does_not_fit, licon_column, require, signal_pin};
 use crate::template::{body_pins, frame, implants};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
@@ -212,7 +212,7 @@ fn draw_strip(cell: &mut Cell, kit: &KitRules, strip: &Strip, pfet: bool, edge: 
             (None, Some(g), Some(c)) => (c - kit.diff_encl_licon_one, g.x0, g.size.width),
             (Some(g), None, Some(c)) => (g.x1(), c + kit.licon_size + kit.diff_encl_licon_one, g.size.width),
             (Some(a), Some(b), _) => (a.x1(), b.x0, a.size.width.min(b.size.width)),
-            _ => return Err(fits_error(&name, "a diffusion strip must end in contacts")),
+            _ => return Err(does_not_fit(&name, "a diffusion strip must end in contacts")),
         };
         match (joint, left, right) {
             (Some(c), Some(a), Some(b)) => require(
@@ -320,13 +320,6 @@ fn interleave(steps: &mut Vec<Step>, gates: &[Gate], first: &'static str, second
             steps.push(Step::Contact(net, gates[k - 1].x1() + cg));
         }
         steps.push(Step::Gate(g.clone()));
-    }
-}
-
-fn fits_error(cell: &str, what: &str) -> CellError {
-    CellError::DoesNotFit {
-        cell: cell.into(),
-        what: what.into(),
     }
 }
 
