@@ -926,29 +926,25 @@ DEVICE_WIDTHS = [0.42, 0.5, 0.55, 0.6, 0.65, 0.75, 0.84, 1.0, 1.65]
 
 def study_device_current(corners=("tt_025C_0v50", "ss_n40C_0v50", "sf_n40C_0v50", "fs_n40C_0v50", "ff_085C_0v50")):
     """On-current per micron of one finger of pfet_01v8 (L = 0.15 um) and nfet_01v8_lvt
-    (L = 0.5 um) against width, |Vgs| = |Vds| = 0.5 V."""
+    (L = 0.5 um) against width, with 0.5 V from gate and drain to source."""
     jobs = {}
     for corner in corners:
         lines = header(f"device current per micron, {corner}", corner) + [f"vdd vdd 0 {VDD}"]
         for index, width in enumerate(DEVICE_WIDTHS):
             lines += [f"vs{index} s{index} 0 0", f"xp{index} s{index} 0 vdd vdd sky130_fd_pr__pfet_01v8 w={width} l=0.15",
                       f"vn{index} dn{index} 0 {VDD}", f"xn{index} dn{index} vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w={width} l=0.5"]
-        control = ["op"] + [f"print i(vs{index}) i(vn{index})" for index in range(len(DEVICE_WIDTHS))]
+        control = ["op"]
+        for index in range(len(DEVICE_WIDTHS)):
+            control += [f"let pfet_{index} = abs(i(vs{index}))", f"print pfet_{index}",
+                        f"let nfet_{index} = abs(i(vn{index}))", f"print nfet_{index}"]
         jobs[f"devices_{corner}"] = ("\n".join(lines + [".control", *control, ".endc", ".end", ""]), [])
+    wanted = [f"{kind}_{index}" for index in range(len(DEVICE_WIDTHS)) for kind in ("pfet", "nfet")]
     data = {}
     for name, (_, output) in run_all(jobs).items():
-        wanted = [f"i(v{kind}{index})" for index in range(len(DEVICE_WIDTHS)) for kind in ("s", "n")]
-        values = {}
-        for line in output.splitlines():
-            key, _, value = line.partition("=")
-            if key.strip() in wanted:
-                values[key.strip()] = abs(float(value))
-        missing = [key for key in wanted if key not in values]
-        if missing:
-            raise StudyError(f"{name}: no value for {', '.join(missing)}")
+        values = parse_measurements(output, wanted)
         data[name.removeprefix("devices_")] = {
-            f"{width}": {"pfet_nA_per_um": values[f"i(vs{index})"] / width * 1e9,
-                         "nfet_nA_per_um": values[f"i(vn{index})"] / width * 1e9}
+            f"{width}": {"pfet_nA_per_um": values[f"pfet_{index}"] / width * 1e9,
+                         "nfet_nA_per_um": values[f"nfet_{index}"] / width * 1e9}
             for index, width in enumerate(DEVICE_WIDTHS)}
     return data
 
