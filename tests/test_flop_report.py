@@ -58,7 +58,9 @@ class Report(unittest.TestCase):
         import tempfile
         from pathlib import Path
         from unittest import mock
-        with tempfile.TemporaryDirectory() as folder:
+        scratch = Path(__file__).resolve().parent.parent / "build" / "scratch"
+        scratch.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryDirectory(dir=scratch) as folder:
             out = Path(folder)
             (out / "results").mkdir()
             for tag, data in parts.items():

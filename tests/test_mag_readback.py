@@ -13,7 +13,8 @@ CELL = "alrow__inv_1"
 
 class MagReadback(unittest.TestCase):
     def setUp(self):
-        self.folder = Path(tempfile.mkdtemp(prefix="alrow-readback-"))
+        (ROOT / "build" / "scratch").mkdir(parents=True, exist_ok=True)
+        self.folder = Path(tempfile.mkdtemp(prefix="readback-", dir=ROOT / "build" / "scratch"))
         for kind in ("mag", "gds"):
             source = ROOT / "build" / kind / f"{CELL}.{kind}"
             self.assertTrue(source.is_file(), f"{source} is missing: run make views first")

@@ -1,3 +1,4 @@
+use clap::builder::PossibleValuesParser;
 use clap::{Parser, Subcommand};
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -15,6 +16,7 @@ enum Command {
     /// Draw cells: GDS to OUT/gds, LEF to OUT/lef
     Draw {
         /// Cells to draw (default: every cell)
+        #[arg(value_parser = PossibleValuesParser::new(cells::NAMES))]
         cells: Vec<String>,
         /// Build folder
         #[arg(long, default_value = "build")]
@@ -30,10 +32,12 @@ enum Command {
     List,
     /// Characterise cells: Liberty to OUT/lib, models with specify lines to OUT/verilog
     Char {
-        /// Cells to characterise (default: every described cell)
+        /// Cells to characterise (default: every described cell). A run of some
+        /// of them writes to OUT/subset and leaves OUT/lib and OUT/verilog as they were
+        #[arg(value_parser = PossibleValuesParser::new(char::library::names()))]
         cells: Vec<String>,
-        /// Corners (default: the Liberty corners)
-        #[arg(long = "corner")]
+        /// Corners (default: the Liberty corners tt_025C_0v50, ss_n40C_0v50, ff_085C_0v50)
+        #[arg(long = "corner", value_parser = PossibleValuesParser::new(char::corner::names()))]
         corners: Vec<String>,
         /// ngspice processes at once
         #[arg(short = 'j', long, default_value_t = 2)]
@@ -77,13 +81,43 @@ fn schematic_ports(folder: &Path, cell: &str) -> Result<Vec<String>, Error> {
         .ok_or(Error::Ports(cell.into(), path))
 }
 
-/// Writes through a temporary file so that a failed run leaves no partial file.
-fn write_file(path: &Path, bytes: &[u8]) -> Result<(), Error> {
-    let dir = path.parent().expect("output path has a folder");
-    fs::create_dir_all(dir).map_err(|e| Error::Io(dir.into(), e))?;
-    let tmp = path.with_extension("partial");
-    fs::write(&tmp, bytes).map_err(|e| Error::Io(tmp.clone(), e))?;
-    fs::rename(&tmp, path).map_err(|e| Error::Io(path.into(), e))
+/// Writes every file beside its target first and renames them only when
+/// all were written, so that a failed run leaves no new file behind.
+fn write_files(files: &[(PathBuf, Vec<u8>)]) -> Result<(), Error> {
+    let mut made: Vec<PathBuf> = Vec::new();
+    let mut staged: Vec<PathBuf> = Vec::new();
+    let result = (|| {
+        for (path, bytes) in files {
+            let dir = path.parent().expect("output path has a folder");
+            let mut missing: Vec<PathBuf> = dir
+                .ancestors()
+                .take_while(|d| !d.as_os_str().is_empty() && !d.exists())
+                .map(PathBuf::from)
+                .collect();
+            fs::create_dir_all(dir).map_err(|e| Error::Io(dir.into(), e))?;
+            missing.reverse();
+            made.extend(missing);
+            let mut name = path.file_name().expect("output has a file name").to_os_string();
+            name.push(".partial");
+            let tmp = path.with_file_name(name);
+            fs::write(&tmp, bytes).map_err(|e| Error::Io(tmp.clone(), e))?;
+            staged.push(tmp);
+        }
+        Ok(())
+    })();
+    if let Err(e) = result {
+        for tmp in &staged {
+            let _ = fs::remove_file(tmp);
+        }
+        for dir in made.iter().rev() {
+            let _ = fs::remove_dir(dir);
+        }
+        return Err(e);
+    }
+    for ((path, _), tmp) in files.iter().zip(&staged) {
+        fs::rename(tmp, path).map_err(|e| Error::Io(path.clone(), e))?;
+    }
+    Ok(())
 }
 
 fn draw(names: &[String], out: &Path, set: &[String], schematics: &Path) -> Result<(), Error> {
@@ -121,13 +155,14 @@ fn draw(names: &[String], out: &Path, set: &[String], schematics: &Path) -> Resu
     }
 
     let site = geometry::lef::site(sky130::SITE, template.site_width, template.height, "Y");
-    write_file(&out.join("lef").join(format!("{}.lef", sky130::SITE)), site.as_bytes())?;
-    for (cell, mag) in drawn.iter().zip(&mags) {
-        write_file(&out.join("mag").join(format!("{}.mag", cell.name)), mag.as_bytes())?;
-        write_file(&out.join("gds").join(format!("{}.gds", cell.name)), &geometry::gds::to_bytes(cell))?;
+    let mut files = vec![(out.join("lef").join(format!("{}.lef", sky130::SITE)), site.into_bytes())];
+    for (cell, mag) in drawn.iter().zip(mags) {
+        files.push((out.join("mag").join(format!("{}.mag", cell.name)), mag.into_bytes()));
+        files.push((out.join("gds").join(format!("{}.gds", cell.name)), geometry::gds::to_bytes(cell)));
         let lef = geometry::lef::cell_file(cell, "X Y");
-        write_file(&out.join("lef").join(format!("{}.lef", cell.name)), lef.as_bytes())?;
+        files.push((out.join("lef").join(format!("{}.lef", cell.name)), lef.into_bytes()));
     }
+    write_files(&files)?;
     println!("drew {} cells into {}", drawn.len(), out.display());
     Ok(())
 }

@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 fn out_dir(tag: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("alrow-draw-{}-{}", tag, std::process::id()));
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("draw-{tag}"));
     let _ = std::fs::remove_dir_all(&dir);
     dir
 }
@@ -43,6 +43,7 @@ fn fails_cleanly(tag: &str, args: &[&str], words: &[&str]) {
         assert!(err.contains(w), "{tag}: '{w}' not in: {err}");
     }
     assert!(files_under(&out).is_empty(), "{tag}: left {:?}", files_under(&out));
+    std::fs::remove_dir_all(&out).ok();
 }
 
 #[test]
@@ -77,7 +78,7 @@ fn two_runs_are_byte_equal() {
 
 #[test]
 fn unknown_cell_names_the_cell() {
-    fails_cleanly("unknown", &["alrow__nokit_1"], &["unknown cell alrow__nokit_1"]);
+    fails_cleanly("unknown", &["alrow__nokit_1"], &["alrow__nokit_1", "possible values: alrow__inv_1, alrow__nand2_1"]);
 }
 
 #[test]
@@ -120,6 +121,7 @@ fn missing_schematic_names_the_cell() {
     assert!(!result.status.success());
     assert!(String::from_utf8_lossy(&result.stderr).contains("alrow__inv_1.cdl"));
     assert!(files_under(&out).is_empty());
+    std::fs::remove_dir_all(&out).ok();
 }
 
 #[test]
@@ -128,15 +130,78 @@ fn sizing_that_does_not_fit_names_the_cell() {
     fails_cleanly("band", &["alrow__inv_1", "--set", "well_edge=1100"], &["alrow__inv_1"]);
 }
 
+fn alrow(args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_alrow")).args(args).output().unwrap()
+}
+
 #[test]
-fn char_with_an_unknown_corner_fails_cleanly() {
+fn char_with_an_unknown_corner_names_the_corners() {
     let out = out_dir("charnokit");
+    let result = alrow(&["char", "--corner", "tt_025C_1v80", "--out", out.to_str().unwrap()]);
+    let err = String::from_utf8_lossy(&result.stderr);
+    assert!(!result.status.success());
+    assert!(err.contains("tt_025C_1v80"), "{err}");
+    for corner in char::corner::names() {
+        assert!(err.contains(corner), "{corner} not in: {err}");
+    }
+    assert!(files_under(&out).is_empty());
+}
+
+#[test]
+fn char_help_names_the_corners_and_cells() {
+    let result = alrow(&["char", "--help"]);
+    let text = String::from_utf8_lossy(&result.stdout);
+    assert!(result.status.success());
+    for name in char::corner::names().into_iter().chain(char::library::names()) {
+        assert!(text.contains(name), "{name} not in: {text}");
+    }
+}
+
+#[test]
+fn char_with_an_unknown_cell_names_the_cells() {
+    let result = alrow(&["char", "alrow__nokit_1"]);
+    let err = String::from_utf8_lossy(&result.stderr);
+    assert!(!result.status.success());
+    for name in char::library::names() {
+        assert!(err.contains(name), "{name} not in: {err}");
+    }
+}
+
+/// PDK_ROOT naming an empty folder fails before any run and keeps the
+/// earlier Liberty files.
+#[test]
+fn char_with_an_empty_kit_folder_changes_nothing() {
+    let out = out_dir("emptykit");
+    let earlier = out.join("lib/alrow__tt_025C_0v50.lib");
+    std::fs::create_dir_all(out.join("kit")).unwrap();
+    std::fs::create_dir_all(earlier.parent().unwrap()).unwrap();
+    std::fs::write(&earlier, "earlier").unwrap();
     let result = Command::new(env!("CARGO_BIN_EXE_alrow"))
-        .args(["char", "--corner", "nokit", "--out"])
+        .args(["char", "--out"])
         .arg(&out)
+        .env("PDK_ROOT", out.join("kit"))
         .output()
         .unwrap();
+    let err = String::from_utf8_lossy(&result.stderr);
     assert!(!result.status.success());
-    assert!(String::from_utf8_lossy(&result.stderr).contains("unknown corner nokit"));
-    assert!(files_under(&out.join("lib")).is_empty());
+    assert!(err.contains("no kit models") && err.contains("PDK_ROOT"), "{err}");
+    assert_eq!(std::fs::read_to_string(&earlier).unwrap(), "earlier");
+    assert_eq!(files_under(&out).len(), 1, "{:?}", files_under(&out));
+    std::fs::remove_dir_all(&out).ok();
+}
+
+/// A file where the gds folder must go, as for a folder that can't be
+/// written (the tests run as root, which ignores permissions).
+#[test]
+fn an_unwritable_gds_folder_leaves_no_new_file() {
+    let out = out_dir("nogds");
+    std::fs::create_dir_all(&out).unwrap();
+    std::fs::write(out.join("gds"), "not a folder").unwrap();
+    let result = draw(&out, &[]);
+    let err = String::from_utf8_lossy(&result.stderr);
+    assert!(!result.status.success());
+    assert!(err.contains("gds"), "{err}");
+    assert_eq!(files_under(&out), [out.join("gds")]);
+    assert_eq!(std::fs::read_dir(&out).unwrap().count(), 1, "a folder was left behind");
+    std::fs::remove_dir_all(&out).ok();
 }

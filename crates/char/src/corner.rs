@@ -65,6 +65,11 @@ pub const CORNERS: [Corner; 5] = [
 /// The corners that get a Liberty file.
 pub const LIBERTY: [&str; 3] = ["tt_025C_0v50", "ss_n40C_0v50", "ff_085C_0v50"];
 
+/// Every corner's name, in table order.
+pub fn names() -> Vec<&'static str> {
+    CORNERS.iter().map(|c| c.name).collect()
+}
+
 pub fn find(name: &str) -> Result<&'static Corner, CharError> {
     CORNERS
         .iter()
@@ -78,7 +83,11 @@ mod tests {
 
     #[test]
     fn unknown_corner_fails() {
-        assert!(matches!(find("nokit"), Err(CharError::UnknownCorner(n)) if n == "nokit"));
+        let err = find("nokit").unwrap_err();
+        assert!(matches!(err, CharError::UnknownCorner(ref n) if n == "nokit"));
+        for c in &CORNERS {
+            assert!(err.to_string().contains(c.name), "{err}");
+        }
         assert_eq!(find("ss_n40C_0v50").unwrap().temp, -40.0);
     }
 

@@ -19,10 +19,14 @@ pub use measure::Characterised;
 
 #[derive(Debug, thiserror::Error)]
 pub enum CharError {
-    #[error("unknown corner {0}")]
+    #[error("unknown corner {0}; the corners are {list}", list = corner::names().join(", "))]
     UnknownCorner(String),
-    #[error("no description of cell {0} for the characteriser")]
+    #[error("no description of cell {0} for the characteriser; it describes {list}", list = library::names().join(", "))]
     UnknownCell(String),
+    #[error("{0} is named twice")]
+    Twice(String),
+    #[error("no kit models at {0}: PDK_ROOT must name the folder that holds sky130A")]
+    NoModels(PathBuf),
     #[error("{place}: {why}")]
     Netlist { place: String, why: String },
     #[error("{place}: ngspice failed: {why}")]
@@ -57,35 +61,88 @@ pub struct Options {
     pub simulator: PathBuf,
 }
 
-fn write_atomic(path: &Path, text: &str) -> Result<(), CharError> {
-    let dir = path.parent().expect("file in a folder");
-    std::fs::create_dir_all(dir).map_err(|e| CharError::Io(dir.into(), e))?;
-    let tmp = path.with_extension("partial");
-    std::fs::write(&tmp, text).map_err(|e| CharError::Io(tmp.clone(), e))?;
-    std::fs::rename(&tmp, path).map_err(|e| CharError::Io(path.into(), e))
+/// Writes every file beside its target first and renames them only when all
+/// were written, so that a failed run leaves the earlier outputs as they were.
+pub fn write_all(files: &[(PathBuf, String)]) -> Result<(), CharError> {
+    let staged: Vec<PathBuf> = files
+        .iter()
+        .map(|(path, _)| {
+            let mut name = path.file_name().expect("output has a file name").to_os_string();
+            name.push(".partial");
+            path.with_file_name(name)
+        })
+        .collect();
+    let mut written = Vec::new();
+    let mut failure = None;
+    for ((path, text), tmp) in files.iter().zip(&staged) {
+        let dir = path.parent().expect("file in a folder");
+        let result = std::fs::create_dir_all(dir)
+            .map_err(|e| CharError::Io(dir.into(), e))
+            .and_then(|_| std::fs::write(tmp, text).map_err(|e| CharError::Io(tmp.clone(), e)));
+        match result {
+            Ok(()) => written.push(tmp),
+            Err(e) => {
+                failure = Some(e);
+                break;
+            }
+        }
+    }
+    if let Some(e) = failure {
+        for tmp in written {
+            let _ = std::fs::remove_file(tmp);
+        }
+        return Err(e);
+    }
+    for ((path, _), tmp) in files.iter().zip(&staged) {
+        std::fs::rename(tmp, path).map_err(|e| CharError::Io(path.clone(), e))?;
+    }
+    Ok(())
 }
 
 pub fn liberty_path(out: &Path, corner: &str) -> PathBuf {
     out.join("lib").join(format!("alrow__{corner}.lib"))
 }
 
+/// Where a run's Liberty and models go: the build folder for a run of every
+/// described cell, else a folder of its own, so that a file of the library
+/// never holds only some of its cells.
+pub fn destination(out: &Path, cells: &[String]) -> PathBuf {
+    let all = library::names();
+    if all.iter().all(|n| cells.iter().any(|c| c == n)) {
+        out.to_path_buf()
+    } else {
+        out.join("subset")
+    }
+}
+
+fn once(names: &[String]) -> Result<(), CharError> {
+    for (k, name) in names.iter().enumerate() {
+        if names[..k].contains(name) {
+            return Err(CharError::Twice(name.clone()));
+        }
+    }
+    Ok(())
+}
+
 /// Characterises every cell at every corner, then writes one Liberty file
 /// per corner and, from the typical corner, each model's specify block.
+/// Nothing is written unless every job succeeded.
 pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
+    once(&opts.corners)?;
+    once(&opts.cells)?;
     let corners = opts
         .corners
         .iter()
         .map(|c| corner::find(c))
         .collect::<Result<Vec<_>, _>>()?;
-    let specs = opts
+    let mut specs = opts
         .cells
         .iter()
         .map(|c| library::find(c).ok_or_else(|| CharError::UnknownCell(c.clone())))
         .collect::<Result<Vec<_>, _>>()?;
-
-    // A failed run must leave no Liberty file of its corners behind.
-    for c in &corners {
-        let _ = std::fs::remove_file(liberty_path(&opts.out, c.name));
+    specs.sort_by_key(|s| library::CELLS.iter().position(|c| c.name == s.name));
+    if !opts.models.is_file() {
+        return Err(CharError::NoModels(opts.models.clone()));
     }
 
     let jobs: Vec<(usize, &'static library::CellSpec, &'static corner::Corner)> = corners
@@ -112,6 +169,10 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
                     if r.is_ok() { "done" } else { "failed" },
                     t0.elapsed().as_secs_f64()
                 );
+                // one failure fails the run, so the jobs not started yet are dropped
+                if r.is_err() {
+                    queue.lock().unwrap().clear();
+                }
                 results.lock().unwrap().push((k, r));
             });
         }
@@ -147,13 +208,15 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
         }
     }
 
+    let target = destination(&opts.out, &opts.cells);
+    let mut files = Vec::new();
     for c in &corners {
         let cells: Vec<Characterised> = done.iter().filter(|r| r.corner.name == c.name).cloned().collect();
         let text = format!(
             "/* Generated by alrow char from the extracted netlists; do not edit. */\n{}",
             liberty::library(c, &cells, &opts.areas)
         );
-        write_atomic(&liberty_path(&opts.out, c.name), &text)?;
+        files.push((liberty_path(&target, c.name), text));
     }
     for r in done.iter().filter(|r| r.corner.name == "tt_025C_0v50") {
         let source = opts.sources.join(r.cell).join(format!("{}.v", r.cell));
@@ -164,7 +227,20 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
         } else {
             specify::fill(&model, r).map_err(CharError::Model)?
         };
-        write_atomic(&opts.out.join("verilog").join(format!("{}.v", r.cell)), &filled)?;
+        files.push((target.join("verilog").join(format!("{}.v", r.cell)), filled));
+    }
+    write_all(&files)?;
+    if target != opts.out {
+        println!(
+            "char: {} of the {} described cells, so the files went to {} and {} was left as it was",
+            specs.len(),
+            library::CELLS.len(),
+            target.display(),
+            opts.out.join("lib").display()
+        );
+    }
+    for (path, _) in &files {
+        println!("char: wrote {}", path.display());
     }
     Ok(done)
 }

@@ -96,6 +96,11 @@ pub const CELLS: [CellSpec; 4] = [
     },
 ];
 
+/// Every described cell's name, in library order.
+pub fn names() -> Vec<&'static str> {
+    CELLS.iter().map(|c| c.name).collect()
+}
+
 pub fn find(name: &str) -> Option<&'static CellSpec> {
     CELLS.iter().find(|c| c.name == name)
 }

@@ -26,6 +26,8 @@ impl Session {
         let mut child = Command::new(program)
             .arg("-p")
             .current_dir(dir)
+            // ngspice keeps its command history in HOME in pipe mode
+            .env("HOME", dir)
             .stdin(Stdio::piped())
             .stdout(Stdio::piped())
             .stderr(err_file)

@@ -24,7 +24,7 @@ fn simulator() -> PathBuf {
 }
 
 fn scratch(tag: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("alrow-char-independent-{tag}-{}", std::process::id()));
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("char-independent-{tag}"));
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
     dir
@@ -205,6 +205,7 @@ fn rising_energy_excludes_the_load() {
     // load term of C V2/2, 2 C V2 or none would move it by half dC V2 or more.
     assert!(change.abs() < 0.1 * load_step, "internal energy moves with the load: {change} fJ");
     assert!(at_large.energy + large * v * v >= large * v * v, "supply gave less than C V2");
+    std::fs::remove_dir_all(&dir).unwrap();
 }
 
 // pin capacitance against Cox W L and wiring on net A
@@ -238,6 +239,7 @@ fn pin_capacitance_against_the_netlist() {
         let ratio = cap / reference;
         assert!((0.4..0.9).contains(&ratio), "{name} capacitance {cap} fF is {ratio} of {reference} fF");
     }
+    std::fs::remove_dir_all(&dir).unwrap();
 }
 
 // leakage of both states against a batch .op deck
@@ -271,6 +273,7 @@ fn leakage_against_an_operating_point() {
         assert!(op > 0.0 && (bench / op - 1.0).abs() < 0.02, "leakage {name}: {bench} pW against {op} pW");
     }
     assert!(high > 10.0 * low, "A high must leak more: {high} pW against {low} pW");
+    std::fs::remove_dir_all(&dir).unwrap();
 }
 
 // both delays at one point against a batch .meas deck
@@ -316,4 +319,5 @@ fn delays_against_a_measure_deck() {
         assert!((bench / meas - 1.0).abs() < 0.02, "{name} delay: {bench} ns against {meas} ns");
     }
     assert!((rise / fall - 1.0).abs() > 0.1, "rise and fall delays too close: {rise} ns, {fall} ns");
+    std::fs::remove_dir_all(&dir).unwrap();
 }

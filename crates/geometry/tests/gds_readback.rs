@@ -45,7 +45,7 @@ pub fn read_back(path: &PathBuf) -> Vec<String> {
 
 #[test]
 fn klayout_reads_back_every_shape_and_label() {
-    let dir = std::env::temp_dir().join(format!("alrow-gds-{}", std::process::id()));
+    let dir = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("gds");
     std::fs::create_dir_all(&dir).unwrap();
     let path = dir.join("case.gds");
     std::fs::write(&path, gds::to_bytes(&sample())).unwrap();
@@ -72,7 +72,7 @@ fn equal_sources_give_equal_bytes() {
 
 #[test]
 fn garbled_file_fails_the_read_back() {
-    let dir = std::env::temp_dir().join(format!("alrow-gds-bad-{}", std::process::id()));
+    let dir = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("gds-bad");
     std::fs::create_dir_all(&dir).unwrap();
     let path = dir.join("bad.gds");
     let mut bytes = gds::to_bytes(&sample());
