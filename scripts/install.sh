@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Installs what the build and tests use where the machine lacks it.
 set -euo pipefail
+source "$(dirname "$0")/env.sh"
 
 missing=()
 for tool in ngspice magic netgen klayout; do

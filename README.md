@@ -41,7 +41,9 @@ scripts/install.sh && make        # install what is missing, then draw, extract 
 make test                         # unit tests, the .mag read-back, then signoff run on the fresh build
 ```
 
-`make` draws every cell into build/gds, build/mag and build/lef, writes the extracted netlists to build/extracted, and characterises them into build/lib and build/verilog. `make views` stops before characterisation. `make lef` and `make lib` copy the fresh LEF, Liberty and Verilog models over the committed ones, which signoff compares with the build in every run. CI runs `.ci/run`, which calls `make test` and prints signoff/pending.
+scripts/env.sh, which install.sh, make and .ci/run read, sets PDK_ROOT=/opt/pdk, RUSTUP_HOME=/root/.rustup and /root/.cargo/bin on PATH where these are missing and the folders exist. Other machines must set PDK_ROOT and put cargo on PATH first.
+
+`make` draws every cell into build/gds, build/mag and build/lef, writes the extracted netlists to build/extracted, and characterises them into build/lib and build/verilog. Each step is a file target, so make re-runs only the steps whose inputs are newer than their outputs, and `make test` after `make` reuses the build. `make views` stops before characterisation. A failed `alrow draw` or `alrow char` leaves the earlier views and Liberty files as they were. `alrow char` with some of the cells writes its Liberty and models to build/subset instead of build/lib and build/verilog, so a library file always holds every described cell, and `alrow char --help` lists the cells and corners. `make lef` and `make lib` copy the fresh LEF, Liberty and Verilog models over the committed ones, which signoff compares with the build in every run. CI runs `.ci/run`, which calls `make test` and prints signoff/pending. It keeps cargo's downloads in .cargo-home inside the clone unless CARGO_HOME is set.
 
 ## Views
 
