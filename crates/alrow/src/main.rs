@@ -16,7 +16,7 @@ enum Command {
     /// Draw cells: GDS to OUT/gds, LEF to OUT/lef
     Draw {
         /// Cells to draw (default: every cell)
-        #[arg(value_parser = PossibleValuesParser::new(cells::NAMES))]
+        #[arg(value_parser = PossibleValuesParser::new(cells::names()))]
         cells: Vec<String>,
         /// Build folder
         #[arg(long, default_value = "build")]
@@ -36,8 +36,12 @@ enum Command {
         /// of them writes to OUT/subset and leaves OUT/lib and OUT/verilog as they were
         #[arg(value_parser = PossibleValuesParser::new(char::library::names()))]
         cells: Vec<String>,
-        /// Corners (default: the Liberty corners tt_025C_0v50, ss_n40C_0v50, ff_085C_0v50)
-        #[arg(long = "corner", value_parser = PossibleValuesParser::new(char::corner::names()))]
+        /// Corners
+        #[arg(
+            long = "corner",
+            value_parser = PossibleValuesParser::new(char::corner::names()),
+            default_values_t = char::corner::liberty().iter().map(|s| s.to_string()).collect::<Vec<_>>()
+        )]
         corners: Vec<String>,
         /// ngspice processes at once
         #[arg(short = 'j', long, default_value_t = 2)]
@@ -53,7 +57,7 @@ enum Error {
     #[error(transparent)]
     Cell(#[from] cells::CellError),
     #[error(transparent)]
-    Rule(#[from] sky130::RuleError),
+    Rule(#[from] cells::RuleError),
     #[error("{0}: {1}")]
     Io(PathBuf, std::io::Error),
     #[error(transparent)]
@@ -122,14 +126,14 @@ fn write_files(files: &[(PathBuf, Vec<u8>)]) -> Result<(), Error> {
 
 fn draw(names: &[String], out: &Path, set: &[String], schematics: &Path) -> Result<(), Error> {
     let kit = sky130::SKY130;
-    let mut template = sky130::ALROW12;
+    let mut template = cells::ALROW12;
     for assignment in set {
         template.set(assignment)?;
     }
     template.check(&kit)?;
 
     let names: Vec<String> = if names.is_empty() {
-        cells::NAMES.iter().map(|s| s.to_string()).collect()
+        cells::names().iter().map(|s| s.to_string()).collect()
     } else {
         names.to_vec()
     };
@@ -154,8 +158,8 @@ fn draw(names: &[String], out: &Path, set: &[String], schematics: &Path) -> Resu
         mags.push(text);
     }
 
-    let site = geometry::lef::site(sky130::SITE, template.site_width, template.height, "Y");
-    let mut files = vec![(out.join("lef").join(format!("{}.lef", sky130::SITE)), site.into_bytes())];
+    let site = geometry::lef::site(cells::SITE, template.site_width, template.height, "Y");
+    let mut files = vec![(out.join("lef").join(format!("{}.lef", cells::SITE)), site.into_bytes())];
     for (cell, mag) in drawn.iter().zip(mags) {
         files.push((out.join("mag").join(format!("{}.mag", cell.name)), mag.into_bytes()));
         files.push((out.join("gds").join(format!("{}.gds", cell.name)), geometry::gds::to_bytes(cell)));
@@ -169,14 +173,14 @@ fn draw(names: &[String], out: &Path, set: &[String], schematics: &Path) -> Resu
 
 fn characterise(cell_names: &[String], corners: &[String], jobs: usize, out: &Path) -> Result<(), Error> {
     let kit = sky130::SKY130;
-    let template = sky130::ALROW12;
+    let template = cells::ALROW12;
     let cell_names: Vec<String> = if cell_names.is_empty() {
-        char::library::CELLS.iter().map(|c| c.name.to_string()).collect()
+        char::library::names().iter().map(|s| s.to_string()).collect()
     } else {
         cell_names.to_vec()
     };
     let corners: Vec<String> = if corners.is_empty() {
-        char::corner::LIBERTY.iter().map(|s| s.to_string()).collect()
+        char::corner::liberty().iter().map(|s| s.to_string()).collect()
     } else {
         corners.to_vec()
     };
@@ -211,7 +215,7 @@ fn main() -> ExitCode {
             schematics,
         } => draw(&cells, &out, &set, &schematics),
         Command::List => {
-            for name in cells::NAMES {
+            for name in cells::names() {
                 println!("{name}");
             }
             Ok(())

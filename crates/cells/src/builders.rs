@@ -20,7 +20,7 @@ pub fn licon_column(kit: &KitRules, x0: i64, y0: i64, y1: i64, margin: i64) -> V
 
 /// Drops the licons of a contact column whose li1 enclosure would come
 /// nearer than li.3 to either rail.
-pub fn clear_of_rails(kit: &KitRules, t: &sky130::Template, column: Vec<Rect>) -> Vec<Rect> {
+pub fn clear_of_rails(kit: &KitRules, t: &crate::template::Template, column: Vec<Rect>) -> Vec<Rect> {
     let reach = kit.li_space + kit.li_encl_licon_one;
     column
         .into_iter()
@@ -102,7 +102,7 @@ pub fn gap_bands(
     cell: &str,
     size: &Sizing,
     kit: &KitRules,
-    t: &sky130::Template,
+    t: &crate::template::Template,
 ) -> Result<GapBands, crate::CellError> {
     let half = kit.licon_size / 2;
     let track = (t.well_edge - t.track_offset) / t.track_pitch;

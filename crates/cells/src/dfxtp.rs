@@ -1,9 +1,9 @@
 use crate::builders::{bounds, clear_of_rails, does_not_fit, licon_column, require, signal_pin};
-use crate::template::{body_pins, frame, implants};
+use crate::template::{body_pins, frame, implants, Template};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
 use sky130::layers::*;
-use sky130::{Device, KitRules, Template};
+use sky130::{Device, KitRules};
 
 /// Width and length of one finger in nm, and how many fingers are drawn in
 /// parallel.
@@ -1363,7 +1363,8 @@ pub fn dfxtp(name: &str, s: &FlopSizing, kit: &KitRules, t: &Template) -> Result
 #[cfg(test)]
 mod tests {
     use super::*;
-    use sky130::{ALROW12, SKY130};
+    use crate::template::ALROW12;
+    use sky130::SKY130;
 
     fn with(change: impl Fn(&mut FlopSizing)) -> Result<Cell, CellError> {
         let mut s = DFXTP_1;

@@ -1,6 +1,6 @@
-use crate::template::{body_pins, frame, implants};
+use crate::template::{body_pins, frame, implants, Template};
 use geometry::{Cell, CellClass};
-use sky130::{KitRules, Template};
+use sky130::KitRules;
 
 /// Wells, implants and rails only, to keep the nwell whole across gaps.
 pub fn fill(name: &str, sites: i64, kit: &KitRules, t: &Template) -> Cell {

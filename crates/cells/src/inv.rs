@@ -1,9 +1,9 @@
 use crate::builders::{bounds, clear_of_rails, gap_bands, licon_column, require, require_models, signal_pin, GapBands, Sizing};
-use crate::template::{body_pins, frame, implants};
+use crate::template::{body_pins, frame, implants, Template};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
 use sky130::layers::*;
-use sky130::{KitRules, Template};
+use sky130::KitRules;
 
 /// alrow__inv_1: from the schematic sizing study in the datasheet.
 pub const INV_1: Sizing = Sizing {
@@ -117,7 +117,8 @@ pub fn inverter(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Resul
 #[cfg(test)]
 mod tests {
     use super::*;
-    use sky130::{ALROW12, SKY130};
+    use crate::template::ALROW12;
+    use sky130::SKY130;
 
     fn with(change: impl Fn(&mut Sizing)) -> Result<Cell, CellError> {
         let mut s = INV_1;

@@ -1,9 +1,9 @@
 use crate::builders::{bounds, clear_of_rails, gap_bands, licon_column, require, require_models, signal_pin, GapBands, Sizing};
-use crate::template::{body_pins, frame, implants};
+use crate::template::{body_pins, frame, implants, Template};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
 use sky130::layers::*;
-use sky130::{KitRules, Template};
+use sky130::KitRules;
 
 /// alrow__nand2_1: from the nand2 sizing study in the datasheet.
 pub const NAND2_1: Sizing = Sizing {
@@ -159,7 +159,8 @@ pub fn nand2(name: &str, size: Sizing, kit: &KitRules, t: &Template) -> Result<C
 #[cfg(test)]
 mod tests {
     use super::*;
-    use sky130::{ALROW12, SKY130};
+    use crate::template::ALROW12;
+    use sky130::SKY130;
 
     const SHORTEST_LINE: i64 = 220;
 

@@ -1,9 +1,9 @@
 use crate::builders::licon_column;
-use crate::template::frame;
+use crate::template::{frame, Template};
 use crate::CellError;
 use geometry::{Cell, CellClass, Rect};
 use sky130::layers::*;
-use sky130::{KitRules, Template};
+use sky130::KitRules;
 
 /// alrow__tap_1: a ptap tied to VGND near the bottom rail and an ntap tied to
 /// VPWR near the top one, each in its own implant island. The islands keep

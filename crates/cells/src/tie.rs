@@ -1,9 +1,9 @@
 use crate::builders::{bounds, clear_of_rails, licon_column, require, require_models, signal_pin, Sizing};
-use crate::template::{body_pins, frame, implants};
+use crate::template::{body_pins, frame, implants, Template};
 use crate::CellError;
 use geometry::{Cell, CellClass, Direction, Point, Rect};
 use sky130::layers::*;
-use sky130::{KitRules, Template};
+use sky130::KitRules;
 
 /// Which rail the output is tied to.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -157,7 +157,8 @@ pub fn tie(name: &str, kind: Tie, size: Sizing, kit: &KitRules, t: &Template) ->
 #[cfg(test)]
 mod tests {
     use super::*;
-    use sky130::{ALROW12, SKY130};
+    use crate::template::ALROW12;
+    use sky130::SKY130;
 
     #[test]
     fn each_tie_has_its_one_output() {

@@ -1,9 +1,23 @@
 use crate::CharError;
 
+/// What the characteriser does with a corner.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Role {
+    /// Gets a Liberty file when no corner is named.
+    Liberty,
+    /// The models' specify lines come from its tables.
+    Typical,
+    /// The skew corners are compared against it.
+    Slow,
+    /// Compared against the slow corner.
+    Skew,
+}
+
 /// A process, voltage and temperature point, named as in the specification.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Corner {
     pub name: &'static str,
+    pub roles: &'static [Role],
     /// Section of the kit's combined model library.
     pub section: &'static str,
     pub vdd: f64,
@@ -22,6 +36,7 @@ pub const LOADS: [f64; 7] = [0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0];
 pub const CORNERS: [Corner; 5] = [
     Corner {
         name: "tt_025C_0v50",
+        roles: &[Role::Liberty, Role::Typical],
         section: "tt",
         vdd: 0.5,
         temp: 25.0,
@@ -30,6 +45,7 @@ pub const CORNERS: [Corner; 5] = [
     },
     Corner {
         name: "ss_n40C_0v50",
+        roles: &[Role::Liberty, Role::Slow],
         section: "ss",
         vdd: 0.5,
         temp: -40.0,
@@ -38,6 +54,7 @@ pub const CORNERS: [Corner; 5] = [
     },
     Corner {
         name: "ff_085C_0v50",
+        roles: &[Role::Liberty],
         section: "ff",
         vdd: 0.5,
         temp: 85.0,
@@ -46,6 +63,7 @@ pub const CORNERS: [Corner; 5] = [
     },
     Corner {
         name: "sf_n40C_0v50",
+        roles: &[Role::Skew],
         section: "sf",
         vdd: 0.5,
         temp: -40.0,
@@ -54,6 +72,7 @@ pub const CORNERS: [Corner; 5] = [
     },
     Corner {
         name: "fs_n40C_0v50",
+        roles: &[Role::Skew],
         section: "fs",
         vdd: 0.5,
         temp: -40.0,
@@ -62,8 +81,29 @@ pub const CORNERS: [Corner; 5] = [
     },
 ];
 
-/// The corners that get a Liberty file.
-pub const LIBERTY: [&str; 3] = ["tt_025C_0v50", "ss_n40C_0v50", "ff_085C_0v50"];
+impl Corner {
+    pub fn has(&self, role: Role) -> bool {
+        self.roles.contains(&role)
+    }
+}
+
+/// The corners of one role, in table order.
+pub fn with(role: Role) -> Vec<&'static Corner> {
+    CORNERS.iter().filter(|c| c.has(role)).collect()
+}
+
+/// The one corner of a role that only one corner may have.
+pub fn only(role: Role) -> &'static Corner {
+    match with(role)[..] {
+        [c] => c,
+        _ => panic!("the corner table must give {role:?} to exactly one corner"),
+    }
+}
+
+/// The names of the corners that get a Liberty file.
+pub fn liberty() -> Vec<&'static str> {
+    with(Role::Liberty).iter().map(|c| c.name).collect()
+}
 
 /// Every corner's name, in table order.
 pub fn names() -> Vec<&'static str> {
@@ -89,6 +129,15 @@ mod tests {
             assert!(err.to_string().contains(c.name), "{err}");
         }
         assert_eq!(find("ss_n40C_0v50").unwrap().temp, -40.0);
+    }
+
+    #[test]
+    fn roles() {
+        assert_eq!(liberty(), ["tt_025C_0v50", "ss_n40C_0v50", "ff_085C_0v50"]);
+        assert_eq!(only(Role::Typical).name, "tt_025C_0v50");
+        assert_eq!(only(Role::Slow).name, "ss_n40C_0v50");
+        let skew: Vec<_> = with(Role::Skew).iter().map(|c| c.name).collect();
+        assert_eq!(skew, ["sf_n40C_0v50", "fs_n40C_0v50"]);
     }
 
     #[test]

@@ -15,6 +15,7 @@ use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 use std::time::Instant;
 
+pub use corner::Role;
 pub use measure::Characterised;
 
 #[derive(Debug, thiserror::Error)]
@@ -140,7 +141,7 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
         .iter()
         .map(|c| library::find(c).ok_or_else(|| CharError::UnknownCell(c.clone())))
         .collect::<Result<Vec<_>, _>>()?;
-    specs.sort_by_key(|s| library::CELLS.iter().position(|c| c.name == s.name));
+    specs.sort_by_key(|s| library::cells().iter().position(|c| c.name == s.name));
     if !opts.models.is_file() {
         return Err(CharError::NoModels(opts.models.clone()));
     }
@@ -186,12 +187,9 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
     println!("char: {} jobs in {:.1} s", done.len(), started.elapsed().as_secs_f64());
 
     // skew corners against the slow one, where both were run
-    let reference = "ss_n40C_0v50";
-    for r in done.iter().filter(|r| r.corner.name == reference) {
-        for other in done.iter().filter(|o| o.cell == r.cell && o.corner.name != reference) {
-            if !other.corner.name.ends_with("n40C_0v50") {
-                continue;
-            }
+    let reference = corner::only(Role::Slow);
+    for r in done.iter().filter(|r| r.corner.name == reference.name) {
+        for other in done.iter().filter(|o| o.cell == r.cell && o.corner.has(Role::Skew)) {
             for q in skew::ratios(r, other) {
                 println!(
                     "skew {} {} {} at {} against {}: {:.2} at slew {} ns, load {} fF",
@@ -199,7 +197,7 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
                     q.arc,
                     q.table,
                     other.corner.name,
-                    reference,
+                    reference.name,
                     q.ratio,
                     q.slew,
                     q.load
@@ -218,7 +216,7 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
         );
         files.push((liberty_path(&target, c.name), text));
     }
-    for r in done.iter().filter(|r| r.corner.name == "tt_025C_0v50") {
+    for r in done.iter().filter(|r| r.corner.has(Role::Typical)) {
         let source = opts.sources.join(r.cell).join(format!("{}.v", r.cell));
         let model = std::fs::read_to_string(&source).map_err(|e| CharError::Io(source.clone(), e))?;
         // a cell with no arc keeps its model as written
@@ -234,7 +232,7 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
         println!(
             "char: {} of the {} described cells, so the files went to {} and {} was left as it was",
             specs.len(),
-            library::CELLS.len(),
+            library::cells().len(),
             target.display(),
             opts.out.join("lib").display()
         );

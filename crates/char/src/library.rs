@@ -1,37 +1,9 @@
-/// How an output follows one input.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Sense {
-    Positive,
-    Negative,
-}
+use std::sync::OnceLock;
 
-impl Sense {
-    pub fn liberty(self) -> &'static str {
-        match self {
-            Sense::Positive => "positive_unate",
-            Sense::Negative => "negative_unate",
-        }
-    }
-}
+pub use ::cells::{Arc, Output, Sense};
 
-/// A combinational arc. Each side state sets the other inputs; where more
-/// than one sensitises the arc, the tables keep the slowest.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Arc {
-    pub from: &'static str,
-    pub sense: Sense,
-    pub side_states: &'static [&'static [(&'static str, bool)]],
-}
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct Output {
-    pub name: &'static str,
-    /// Liberty function, in terms of the inputs.
-    pub function: &'static str,
-    pub arcs: &'static [Arc],
-}
-
-/// What the characteriser must know of a cell beyond its netlist.
+/// A cell with a timing view, as the characteriser reads it from the
+/// library's table of cells.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellSpec {
     pub name: &'static str,
@@ -42,67 +14,30 @@ pub struct CellSpec {
 pub const POWER: [&str; 2] = ["VPWR", "VPB"];
 pub const GROUND: [&str; 2] = ["VGND", "VNB"];
 
-pub const CELLS: [CellSpec; 4] = [
-    CellSpec {
-        name: "alrow__inv_1",
-        inputs: &["A"],
-        outputs: &[Output {
-            name: "Y",
-            function: "!A",
-            arcs: &[Arc {
-                from: "A",
-                sense: Sense::Negative,
-                side_states: &[&[]],
-            }],
-        }],
-    },
-    CellSpec {
-        name: "alrow__nand2_1",
-        inputs: &["A", "B"],
-        outputs: &[Output {
-            name: "Y",
-            function: "!(A&B)",
-            arcs: &[
-                Arc {
-                    from: "A",
-                    sense: Sense::Negative,
-                    side_states: &[&[("B", true)]],
-                },
-                Arc {
-                    from: "B",
-                    sense: Sense::Negative,
-                    side_states: &[&[("A", true)]],
-                },
-            ],
-        }],
-    },
-    CellSpec {
-        name: "alrow__tiehi_1",
-        inputs: &[],
-        outputs: &[Output {
-            name: "HI",
-            function: "1",
-            arcs: &[],
-        }],
-    },
-    CellSpec {
-        name: "alrow__tielo_1",
-        inputs: &[],
-        outputs: &[Output {
-            name: "LO",
-            function: "0",
-            arcs: &[],
-        }],
-    },
-];
+/// Every cell of the library's table that has a timing view, in library order.
+pub fn cells() -> &'static [CellSpec] {
+    static CELLS: OnceLock<Vec<CellSpec>> = OnceLock::new();
+    CELLS.get_or_init(|| {
+        ::cells::CELLS
+            .iter()
+            .filter_map(|c| {
+                c.timing.as_ref().map(|t| CellSpec {
+                    name: c.name,
+                    inputs: t.inputs,
+                    outputs: t.outputs,
+                })
+            })
+            .collect()
+    })
+}
 
 /// Every described cell's name, in library order.
 pub fn names() -> Vec<&'static str> {
-    CELLS.iter().map(|c| c.name).collect()
+    cells().iter().map(|c| c.name).collect()
 }
 
 pub fn find(name: &str) -> Option<&'static CellSpec> {
-    CELLS.iter().find(|c| c.name == name)
+    cells().iter().find(|c| c.name == name)
 }
 
 impl CellSpec {

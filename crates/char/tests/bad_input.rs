@@ -24,7 +24,7 @@ fn models() -> PathBuf {
 /// Files of an earlier good run, for every Liberty corner and model.
 fn earlier_outputs(out: &Path) -> Vec<(PathBuf, Vec<u8>)> {
     let mut files = Vec::new();
-    for corner in char::corner::LIBERTY {
+    for corner in char::corner::liberty() {
         files.push((liberty_path(out, corner), format!("earlier {corner}\n").into_bytes()));
     }
     for cell in char::library::names() {
@@ -200,7 +200,7 @@ fn a_truncated_netlist_changes_nothing() {
     std::fs::write(&netlist, &text[..text.len() / 2]).unwrap();
     let mut opts = options(&out, "ngspice".into(), "tt_025C_0v50");
     opts.cells = char::library::names().iter().map(|c| c.to_string()).collect();
-    opts.corners = char::corner::LIBERTY.iter().map(|c| c.to_string()).collect();
+    opts.corners = char::corner::liberty().iter().map(|c| c.to_string()).collect();
     let text = fails(&out, &opts);
     assert!(text.contains("ngspice") && text.contains("alrow__inv_1") && text.contains("tt_025C_0v50"), "{text}");
 }

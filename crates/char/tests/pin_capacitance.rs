@@ -15,6 +15,7 @@ const LOAD_FF: f64 = 1.0;
 fn rise_and_fall_capacitance_follow_the_input_edge() {
     let corner = Corner {
         name: "tt_025C_0v50",
+        roles: &[],
         section: "tt",
         vdd: 0.5,
         temp: 25.0,

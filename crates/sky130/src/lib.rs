@@ -6,7 +6,4 @@ pub mod magic;
 pub mod rules;
 
 pub use devices::Device;
-pub use rules::{KitRules, RuleError, Template, ALROW12, SKY130};
-
-/// Name of the row site.
-pub const SITE: &str = "alrow12";
+pub use rules::{KitRules, SKY130};
