@@ -152,7 +152,11 @@ fn draw(names: &[String], out: &Path, set: &[String], schematics: &Path) -> Resu
             &sky130::magic::types(cell)?,
             &sky130::magic::labels(cell, &ports)?,
             geometry::Rect::new(0, 0, cell.width, cell.height),
-            &[("LEFclass", cell.class.lef().to_string()), ("LEFsite", cell.site.clone())],
+            &[
+                ("LEFclass", cell.class.lef().to_string()),
+                ("LEFsite", cell.site.clone()),
+                ("generator", "alrow draw".to_string()),
+            ],
         )
         .map_err(Error::Mag)?;
         mags.push(text);
