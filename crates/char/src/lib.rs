@@ -206,6 +206,10 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
         }
     }
 
+    if let Some(what) = done.iter().find_map(liberty::not_finite) {
+        return Err(CharError::Model(what));
+    }
+
     let target = destination(&opts.out, &opts.cells);
     let mut files = Vec::new();
     for c in &corners {

@@ -6,7 +6,8 @@ use std::fmt::Write;
 
 /// Numbers with six significant digits, without an exponent.
 pub fn number(x: f64) -> String {
-    if x == 0.0 || !x.is_finite() {
+    assert!(x.is_finite(), "a value that is not a number reached the Liberty writer");
+    if x == 0.0 {
         return "0".into();
     }
     let digits = 6 - 1 - x.abs().log10().floor() as i32;
@@ -33,6 +34,37 @@ fn table(out: &mut String, indent: &str, name: &str, template: &str, t: &Table) 
     }
     writeln!(out, "{indent}  );").unwrap();
     writeln!(out, "{indent}}}").unwrap();
+}
+
+/// The first value of a cell that is not a finite number, named, so that a
+/// failed measurement never reaches the Liberty as a zero.
+pub fn not_finite(c: &Characterised) -> Option<String> {
+    let mut values: Vec<(String, f64)> = Vec::new();
+    for (state, power) in &c.leakage {
+        values.push((format!("leakage {state}"), *power));
+    }
+    for p in &c.capacitance {
+        values.push((format!("pin {} capacitance", p.pin), p.rise));
+        values.push((format!("pin {} capacitance", p.pin), p.fall));
+    }
+    for a in &c.arcs {
+        for (name, t) in [
+            ("cell_rise", &a.cell_rise),
+            ("cell_fall", &a.cell_fall),
+            ("rise_transition", &a.rise_transition),
+            ("fall_transition", &a.fall_transition),
+            ("rise_power", &a.rise_power),
+            ("fall_power", &a.fall_power),
+        ] {
+            for v in t.values.iter().flatten() {
+                values.push((format!("arc {}->{} {name}", a.arc.from, a.output), *v));
+            }
+        }
+    }
+    values
+        .into_iter()
+        .find(|(_, v)| !v.is_finite())
+        .map(|(what, v)| format!("cell {} corner {} {what} is {v}", c.cell, c.corner.name))
 }
 
 /// One Liberty library for one corner. `areas` gives each cell's area in um2.
@@ -190,5 +222,30 @@ mod tests {
         assert_eq!(number(-40.0), "-40");
         assert_eq!(number(25.0), "25");
         assert_eq!(number(0.0), "0");
+    }
+
+    fn tie(leakage: f64) -> Characterised {
+        Characterised {
+            cell: "alrow__tiehi_1",
+            corner: crate::corner::find("ff_085C_0v50").unwrap().clone(),
+            arcs: Vec::new(),
+            capacitance: Vec::new(),
+            leakage: vec![(String::new(), leakage)],
+        }
+    }
+
+    #[test]
+    fn a_value_that_is_not_a_number_is_named() {
+        assert_eq!(not_finite(&tie(0.0)), None);
+        assert_eq!(not_finite(&tie(-0.0)), None);
+        let text = not_finite(&tie(f64::NAN)).expect("NaN must be found");
+        assert!(text.contains("alrow__tiehi_1") && text.contains("ff_085C_0v50") && text.contains("leakage"), "{text}");
+        assert!(not_finite(&tie(f64::INFINITY)).is_some());
+    }
+
+    #[test]
+    #[should_panic(expected = "not a number")]
+    fn the_writer_never_prints_nan_as_zero() {
+        number(f64::NAN);
     }
 }
