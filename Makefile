@@ -58,6 +58,11 @@ lib: char
 	cp build/lib/*.lib lib/
 	for model in build/verilog/*.v; do cell=$$(basename $$model .v); cmp -s $$model cells/$$cell/$$cell.v || cp $$model cells/$$cell/; done
 
+# Datasheet pages from the committed Liberty, LEF and schematics, so no build is needed
+.PHONY: doc
+doc:
+	python3 scripts/datasheet.py --out doc/cells
+
 # Magic reads each .mag back and its GDS must equal ours.
 readback: draw
 	$(TIMED) readback python3 scripts/mag_readback.py $$($(ALROW) list)

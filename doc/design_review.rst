@@ -101,8 +101,9 @@ Findings R1 to R16
      - signoff's logic check passes every cell at all five corners with a
        50 us step, taken from the slowest extracted edge at sf. The inv_1
        sizing study and ``alrow char`` at ss, sf and fs report the skew
-       ratios (datasheet, alrow__inv_1). The rising arc is 1.69 times its ss
-       delay at sf and stays on signoff/pending (case 2 below).
+       ratios (alrow__inv_1 sizing study, Skew corners against ss). The
+       rising arc is 1.69 times its ss delay at sf and stays on
+       signoff/pending (case 2 below).
    * - R8
      - The retention bench tested only the driven state. With Q = 0, CK low
        and D = 0, N2 is undriven and can rest near VPWR, so the next rising
@@ -176,7 +177,7 @@ Findings R1 to R16
        from 0.15 to 1 um at the five corners and shows the stronger, better
        matched nfet at L = 0.5 um. The flop follows it: M16, M18B, M21 and
        M22 are short where they must be weak, and M14, M15, M17, M9 and MQN
-       are 0.5 um long (datasheet, alrow__dfxtp_1, from
+       are 0.5 um long (alrow__dfxtp_1 study, Devices, from
        ``benches/flop/clocking.py round``).
    * - R15
      - ff 85 C alone cannot show that the N2 keeper is needed. With M2
@@ -241,7 +242,8 @@ column gives the fix we intend to make.
        at sf -40 C with a driven CK, so round 6 added M21 and M22, which
        hold N2 low while D = 0 and Q = 0. The case 1 peak now stays below
        1.8 mV at six corners (``dfxtp_1.py function``), and the mismatch
-       run found no failing copy in 300 at sf -40 C, 200 of them with a driven CK (datasheet, alrow__dfxtp_1).
+       run found no failing copy in 300 at sf -40 C, 200 of them with a
+       driven CK (alrow__dfxtp_1 study, Mismatch).
      - fixed in the schematic, and held with mismatch
    * - 2
      - ss is not the slowest corner. Pfets stay at L = 0.15 um and give
@@ -259,9 +261,10 @@ column gives the fix we intend to make.
      - It held for the inverter. In the sizing study no candidate of 84
        brought the rising arc within 20% at sf (best 1.44), and after
        extraction the chosen sizing is 1.69 times slower at sf and its
-       falling arc 1.71 times at fs (datasheet, alrow__inv_1). The pfet's
-       sf/ss current per micron does grow with width (0.26 at 0.42 um to
-       0.64 at 1.65 um), so the case's "whatever its width" is too strong.
+       falling arc 1.71 times at fs (alrow__inv_1 sizing study, Skew
+       corners against ss). The pfet's sf/ss current per micron does grow
+       with width (0.26 at 0.42 um to 0.64 at 1.65 um), so the case's
+       "whatever its width" is too strong.
        Timing at the slowest corner comes with the routed counter
        (issue 7).
      - open, listed
@@ -316,8 +319,8 @@ Review of the flop's re-sizing
 ------------------------------
 
 A review of the plan for re-sizing the flop raised findings R17 to R21.
-Sizing round 6 (datasheet, alrow__dfxtp_1) answers them, and each row names
-the run that covers it. The runs are commands of
+Sizing round 6 (alrow__dfxtp_1 study, Sizing round 6) answers them, and
+each row names the run that covers it. The runs are commands of
 ``benches/flop/clocking.py``, and their results are written to
 build/flop/clocking/results.
 
@@ -446,7 +449,7 @@ findings, the fixes and the runs that cover them:
      - Accepted as the cost of removing case 1. Both devices are minimum
        size.
      - ``dfxtp_1.py leakage`` gives the leakage of every state of the chosen
-       cell (datasheet, Leakage).
+       cell (alrow__dfxtp_1 study, Leakage).
    * - F4
      - D rising with Q = 0 at fs -40 C never captures when M15 is 5 sigma
        weak, because M15 loses to M12 and M19.

@@ -1,7 +1,7 @@
 The alrow12 row template
 ========================
 
-Every alrow cell is drawn on one template, so that any two cells abut in any order and flip. The cell is 4.08 um high (12 met1 tracks of 0.34 um) and a whole number of 0.46 um sites wide. The nfets sit in the lower band and the pfets in the upper one, and the well, implant and lvt edges run straight across every cell, taps and fillers included. All values below live in the rule table (``crates/sky130/src/rules.rs``), next to the kit rules they come from, and ``alrow draw`` refuses a value that breaks its rule.
+Every alrow cell is drawn on one template, so that any two cells abut in any order and flip. The cell is 4.08 um high (12 met1 tracks of 0.34 um) and a whole number of 0.46 um sites wide. The nfets sit in the lower band and the pfets in the upper one, and the well, implant and lvt edges run straight across every cell, taps and fillers included. All values below live in ``crates/cells/src/template.rs``, beside the frame that every cell is drawn on, and each is checked against the kit rule it rests on in ``crates/sky130/src/rules.rs``. ``alrow draw`` refuses a value that breaks its rule.
 
 Fixed values
 ------------

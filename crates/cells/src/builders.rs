@@ -48,7 +48,7 @@ pub fn signal_pin(cell: &mut Cell, name: &str, direction: Direction, rect: Rect,
 }
 
 /// Device sizes in nm of a cell with one nfet size and one pfet size, as
-/// chosen in the datasheet.
+/// chosen in the sizing studies (doc/studies).
 #[derive(Debug, Clone, Copy)]
 pub struct Sizing {
     pub n_width: i64,

@@ -5,7 +5,7 @@ use geometry::{Cell, CellClass, Direction, Point, Rect};
 use sky130::layers::*;
 use sky130::KitRules;
 
-/// alrow__inv_1: from the schematic sizing study in the datasheet.
+/// alrow__inv_1: from the alrow__inv_1 sizing study (doc/studies).
 pub const INV_1: Sizing = Sizing {
     n_width: 420,
     n_length: 500,

@@ -5,7 +5,7 @@ use geometry::{Cell, CellClass, Direction, Point, Rect};
 use sky130::layers::*;
 use sky130::KitRules;
 
-/// alrow__nand2_1: from the nand2 sizing study in the datasheet.
+/// alrow__nand2_1: from the alrow__nand2_1 sizing study (doc/studies).
 pub const NAND2_1: Sizing = Sizing {
     n_width: 420,
     n_length: 500,

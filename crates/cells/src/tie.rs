@@ -12,7 +12,7 @@ pub enum Tie {
     Low,
 }
 
-/// alrow__tiehi_1 and alrow__tielo_1: from the tie study in the datasheet.
+/// alrow__tiehi_1 and alrow__tielo_1: from the tie cells study (doc/studies).
 pub const TIE_1: Sizing = Sizing {
     n_width: 420,
     n_length: 500,

@@ -15,22 +15,11 @@ alrow is a near-threshold standard-cell library for the SKY130 process, built to
 | wells | nwell, nsdm/psdm edge and top of the lvtn strip at y = 1.95 um in every cell |
 | corners | tt_025C_0v50, ss_n40C_0v50, ff_085C_0v50, and the skew corners sf_n40C_0v50 and fs_n40C_0v50 |
 
-Cells drawn so far:
+The cells, each with its function, width and a datasheet page generated from its views, are listed in doc/cells/index.rst. A cell is named in two places: the table of cells in crates/cells/src/lib.rs, which `alrow draw`, `alrow char` and `alrow list` read, and the [library] list of signoff/alrow.toml.
 
-| cell | function | width (sites) | LEF class |
-|---|---|---|---|
-| alrow__inv_1 | Y = !A | 3 | CORE |
-| alrow__nand2_1 | Y = !(A & B) | 5 | CORE |
-| alrow__tiehi_1 | HI = 1 | 3 | CORE |
-| alrow__tielo_1 | LO = 0 | 3 | CORE |
-| alrow__dfxtp_1 | Q takes D at the rising edge of CK | 23 | CORE |
-| alrow__tap_1 | ntap on VPWR, ptap on VGND | 1 | CORE WELLTAP |
-| alrow__fill_1 | filler | 1 | CORE SPACER |
-| alrow__fill_2 | filler | 2 | CORE SPACER |
+Every cell has GDS, a Magic .mag, LEF, a CDL schematic and a Verilog model. The combinational and tie cells also have Liberty at tt_025C_0v50, ss_n40C_0v50 and ff_085C_0v50 (lib/), characterised by `alrow char` on the netlists that `signoff extract` writes. The flip-flop alrow__dfxtp_1 has no Liberty yet; its sequential characterisation is listed on signoff/pending, and its schematic study (benches/flop, doc/studies/dfxtp_1.rst) stands in for its timing until then.
 
-Every cell has GDS, a Magic .mag, LEF, a CDL schematic and a Verilog model. The combinational and tie cells also have Liberty at tt_025C_0v50, ss_n40C_0v50 and ff_085C_0v50 (lib/), characterised by `alrow char` on the netlists that `signoff extract` writes. The flip-flop alrow__dfxtp_1 has no Liberty yet; its sequential characterisation is listed on signoff/pending, and its schematic study (benches/flop, doc/datasheet.rst) stands in for its timing until then.
-
-Row cells have no taps of their own. OpenROAD's tapcell places alrow__tap_1 with `-distance 14.54`, which keeps every diffusion within the 15 um of the latch-up rules. The template is described in doc/template.rst, the cell sizing and figures in doc/datasheet.rst, the project's record of the plan's design review in doc/design_review.rst and the CI step times in doc/ci_budget.rst. Everything that is not built or not met yet is listed, with its reason, in signoff/pending.
+Row cells have no taps of their own. OpenROAD's tapcell places alrow__tap_1 with `-distance 14.54`, which keeps every diffusion within the 15 um of the latch-up rules. The template is described in doc/template.rst, the library and its cells in doc/datasheet.rst, the sizing studies in doc/studies, the project's record of the plan's design review in doc/design_review.rst and the CI step times in doc/ci_budget.rst. Everything that is not built or not met yet is listed, with its reason, in signoff/pending.
 
 ## Build and test
 
@@ -52,6 +41,7 @@ scripts/env.sh, which install.sh, make and .ci/run read, sets PDK_ROOT=/opt/pdk,
 | GDS | `alrow draw` | signoff drc, abutment, lvs, pex, original |
 | .mag | `alrow draw`, with Magic's sky130A device and contact types derived from the drawing | `make readback`: Magic loads it and writes GDS, which must equal ours on nwell, diff, tap, poly, licon1, li1, mcon and met1, and on the implants over diffusion and tap and lvtn over the gates |
 | LEF | `alrow draw`, committed in lef/ | signoff lef, rebuilt |
+| datasheet pages | `make doc` (scripts/datasheet.py), committed in doc/cells/ | tests/test_datasheet.py against a fresh run |
 | Liberty | `alrow char`, committed in lib/ | signoff liberty, arcs, rebuilt |
 | Verilog | hand-written in cells/, specify lines from `alrow char` | signoff logic, liberty, rebuilt |
 
