@@ -48,15 +48,17 @@ $(EXTRACTED) &: $(GDS) $(SCHEMATICS) $(CONFIG) signoff/alrow.limits.toml
 $(LIBERTY) &: $(EXTRACTED) $(ALROW) $(MODELS)
 	$(TIMED) char $(ALROW) char -j $(JOBS) --out build
 
-# Refresh the committed LEF from the build (signoff's rebuilt check compares them).
+# Refresh the committed LEF from the build (signoff's rebuilt check compares them) and the pages made from it.
 lef: draw
 	cp build/lef/*.lef lef/
+	$(MAKE) doc
 
 # Refresh the committed Liberty and the models' specify lines. A model is copied
 # only when it differs, because a newer cells/*/*.v sends make back to char.
 lib: char
 	cp build/lib/*.lib lib/
 	for model in build/verilog/*.v; do cell=$$(basename $$model .v); cmp -s $$model cells/$$cell/$$cell.v || cp $$model cells/$$cell/; done
+	$(MAKE) doc
 
 # Datasheet pages from the committed Liberty, LEF and schematics, so no build is needed
 .PHONY: doc
