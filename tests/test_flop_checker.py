@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "flop"))
 
-from checker import CheckError, Event, judge_copies, margin, parse_measurements  # noqa: E402
+from checker import CheckError, Event, judge_copies, margin  # noqa: E402
 
 
 class Band(unittest.TestCase):
@@ -54,51 +54,6 @@ class Worst(unittest.TestCase):
     def test_missing_copy_fails(self):
         with self.assertRaises(CheckError):
             judge_copies(self.events, {"cap1_q0_end_0": 0.47}, 2)
-
-
-class Parsing(unittest.TestCase):
-    wanted = ["cap0_q1_end_0", "case1_ext_0"]
-
-    def test_good_output(self):
-        text = "cap0_q1_end_0       =  1.234e-04\ncase1_ext_0 = 2.5e-02 at= 1e-3\n"
-        values = parse_measurements(text, self.wanted)
-        self.assertAlmostEqual(values["cap0_q1_end_0"], 1.234e-4)
-        self.assertAlmostEqual(values["case1_ext_0"], 0.025)
-
-    def test_missing_measurement_fails(self):
-        with self.assertRaises(CheckError):
-            parse_measurements("cap0_q1_end_0 = 1e-4\n", self.wanted)
-
-    def test_failed_measurement_fails(self):
-        with self.assertRaises(CheckError):
-            parse_measurements("cap0_q1_end_0 = 1e-4\ncase1_ext_0 = failed\n", self.wanted)
-
-    def test_garbled_number_fails(self):
-        with self.assertRaises(CheckError):
-            parse_measurements("cap0_q1_end_0 = 1e-4\ncase1_ext_0 = 2.5e-0x2\n", self.wanted)
-
-    def test_nan_fails(self):
-        with self.assertRaises(CheckError):
-            parse_measurements("cap0_q1_end_0 = nan\ncase1_ext_0 = 0.01\n", self.wanted)
-
-    def test_two_values_fail(self):
-        text = "cap0_q1_end_0 = 1e-4\ncap0_q1_end_0 = 2e-4\ncase1_ext_0 = 0.01\n"
-        with self.assertRaises(CheckError):
-            parse_measurements(text, self.wanted)
-
-    def test_failed_optional_delay_is_left_out(self):
-        text = "cap0_q1_end_0 = 1e-4\ncase1_ext_0 = 0.01\nckq_0 = failed\n"
-        values = parse_measurements(text, self.wanted, optional=["ckq_0"])
-        self.assertNotIn("ckq_0", values)
-
-    def test_garbled_optional_delay_fails(self):
-        text = "cap0_q1_end_0 = 1e-4\ncase1_ext_0 = 0.01\nckq_0 = 1.2e-0y6\n"
-        with self.assertRaises(CheckError):
-            parse_measurements(text, self.wanted, optional=["ckq_0"])
-
-    def test_empty_output_fails(self):
-        with self.assertRaises(CheckError):
-            parse_measurements("", self.wanted)
 
 
 if __name__ == "__main__":

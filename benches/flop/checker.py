@@ -1,52 +1,13 @@
-"""Judging of alrow__dfxtp_1 bench results: measurement parsing and pass or fail per copy."""
+"""Judging of alrow__dfxtp_1 bench results: pass or fail per copy."""
 
 import math
-import re
 
 VDD = 0.5
 BAND = 0.1
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-VALUE = re.compile(rf"^{NUMBER}$")
-
 
 class CheckError(Exception):
-    """A measurement that is missing, garbled or given twice."""
-
-
-def parse_measurements(text, wanted, optional=()):
-    """Values of the wanted names from ngspice output lines of the form "name = number".
-
-    ngspice prints a failed .meas as "name = failed" or leaves it out, so a
-    wanted name that is absent or not a finite number raises CheckError.
-    An optional name (a delay of a copy that may never switch) is left out
-    of the result when it failed, but a garbled number still raises.
-    """
-    wanted = {name.lower() for name in wanted}
-    optional = {name.lower() for name in optional} - wanted
-    values = {}
-    for line in text.splitlines():
-        match = ASSIGNMENT.match(line)
-        if not match:
-            continue
-        name = match.group(1).lower()
-        if name not in wanted and name not in optional:
-            continue
-        field = match.group(2)
-        if name in optional and field.lower() == "failed":
-            continue
-        if not VALUE.match(field) or not math.isfinite(float(field)):
-            raise CheckError(f"measurement {name} is garbled: '{line.strip()}'")
-        value = float(field)
-        if name in values and values[name] != value:
-            raise CheckError(f"measurement {name} is given twice ({values[name]} and {value})")
-        values[name] = value
-    missing = sorted(wanted - values.keys())
-    if missing:
-        shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
-        raise CheckError(f"{len(missing)} measurements missing: {shown}")
-    return values
+    """A measurement or waveform that cannot be judged."""
 
 
 def margin(level, value):

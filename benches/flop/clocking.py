@@ -2,21 +2,18 @@
 """alrow__dfxtp_1 clock load against cold-corner timing: pin energy, toggling period, setup, sizing round 6."""
 
 import argparse
-import concurrent.futures
 import json
 import math
-import os
 import random
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
+sys.path[:0] = [str(HERE), str(HERE.parent)]
 
-from checker import BAND, VDD, CheckError, Event, judge_copies, parse_measurements  # noqa: E402
+from bench import CORNERS, BenchError, deck_head, kit, parse_measurements, preflight, run_decks  # noqa: E402
+from checker import BAND, VDD, CheckError, Event, judge_copies  # noqa: E402
 from measure import (PeriodError, PinCharge, captured, close_enough, crossings, read_table,  # noqa: E402
                      refined, setup_bracket, shortest_period, toggled, value_at, windows)
 from netlist import Device, NetlistError, read_cdl, subckt  # noqa: E402
@@ -29,19 +26,9 @@ INV = ROOT / "cells" / "alrow__inv_1" / "alrow__inv_1.cdl"
 NAND = ROOT / "cells" / "alrow__nand2_1" / "alrow__nand2_1.cdl"
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 
-OPTIONS = ".option gmin=1e-18 abstol=1e-16 chgtol=1e-19 vntol=1e-7 reltol=1e-4 method=gear"
 WORKERS = 6
 WORKERS_IN_USE = [WORKERS]
 
-# corners: section, mismatch section, temperature
-CORNERS = {
-    "tt_025C_0v50": ("tt", "tt_mm", 25),
-    "ss_n40C_0v50": ("ss", "ss_mm", -40),
-    "ff_085C_0v50": ("ff", "ff_mm", 85),
-    "sf_n40C_0v50": ("sf", "sf_mm", -40),
-    "fs_n40C_0v50": ("fs", "fs_mm", -40),
-    "fs_085C_0v50": ("fs", "fs_mm", 85),
-}
 COLD = ["ss_n40C_0v50", "sf_n40C_0v50", "fs_n40C_0v50"]
 
 # Input edges of the ideal sources in front of the driver pairs, and the
@@ -68,34 +55,19 @@ MISMATCH_N = 5.456
 MISMATCH_P = 5.856
 
 
-class StudyError(Exception):
+class StudyError(BenchError):
     pass
 
 
 # decks
 
-def models():
-    if "PDK_ROOT" not in os.environ:
-        raise StudyError("PDK_ROOT is not set: it must name the folder of the sky130A kit")
-    path = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise StudyError(f"kit models not found at {path}")
-    return path
-
-
 def header(title, corner, mismatch=False, seed=None):
-    if corner not in CORNERS:
-        raise StudyError(f"unknown corner {corner}; known: {', '.join(CORNERS)}")
-    section, mm_section, temp = CORNERS[corner]
-    lines = [f"* {title}", f".lib {models()} {mm_section if mismatch else section}", OPTIONS, ".option klu"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    return lines + [f".temp {temp}", ""]
+    return deck_head(title, corner, mismatch, seed) + [""]
 
 
 def kit_flop_text():
     """The kit's flop subcircuit, read where the kit lies."""
-    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    path = kit() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     if not path.is_file():
         raise StudyError(f"kit cell netlist not found at {path}")
     lines, inside = [], False
@@ -132,43 +104,17 @@ def pair(tag, source, out, supply):
             f"xb{tag} m{tag} 0 0 {supply} {supply} {out} alrow__inv_1"]
 
 
-def run_deck(name, text, outputs=()):
-    """Runs one deck in a folder of its own and returns its log text."""
-    folder = OUT / "runs" / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise StudyError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    for line in output.splitlines():
-        lowered = line.lower()
-        if ("timestep too small" in lowered or "singular matrix" in lowered and "transient" in lowered
-                or "fatal" in lowered or "no convergence" in lowered):
-            raise StudyError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
-    for wanted in outputs:
-        if not (folder / wanted).is_file():
-            raise StudyError(f"{deck} did not write {wanted}, see {log}")
-    return folder, output
-
-
 def run_all(jobs, workers=None):
-    """jobs: name -> (text, outputs); returns name -> (folder, log text)."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or WORKERS_IN_USE[0]) as pool:
-        futures = {name: pool.submit(run_deck, name, text, outputs) for name, (text, outputs) in jobs.items()}
-        results = {}
-        for name, future in futures.items():
-            started = time.monotonic()
-            results[name] = future.result()
-            print(f"  {name} done", file=sys.stderr)
-        return results
+    """jobs: name -> (text, files the deck must write); returns name -> (folder, log text)."""
+    runs = run_decks(OUT / "runs", {name: text for name, (text, _) in jobs.items()}, workers or WORKERS_IN_USE[0])
+    for name, (_, outputs) in jobs.items():
+        for output in outputs:
+            runs[name].file(output)
+    return {name: (run.folder, run.log) for name, run in runs.items()}
+
+
+def run_deck(name, text, outputs=()):
+    return run_all({name: (text, outputs)}, 1)[name]
 
 
 def wrdata(path, vectors):
@@ -951,8 +897,8 @@ def study_device_current(corners=("tt_025C_0v50", "ss_n40C_0v50", "sf_n40C_0v50"
 
 # round report
 
-REPORT_TABLE = ROOT / "doc" / "dfxtp_1_round6.rst"
-REPORT_PLOT = ROOT / "doc" / "dfxtp_1_round6.svg"
+REPORT_TABLE = ROOT / "doc" / "studies" / "dfxtp_1_round6.rst"
+REPORT_PLOT = ROOT / "doc" / "studies" / "dfxtp_1_round6.svg"
 GENERATOR = "python3 benches/flop/clocking.py report"
 
 
@@ -1075,6 +1021,7 @@ def write_report():
                                                  for label in row["hold_failed"]]
                 row["qualified"] = False
             data[name] = row
+    REPORT_TABLE.parent.mkdir(parents=True, exist_ok=True)
     REPORT_TABLE.write_text(report_table(data))
     REPORT_PLOT.write_text(report_plot(data))
     return {"table": str(REPORT_TABLE), "plot": str(REPORT_PLOT)}
@@ -1314,10 +1261,62 @@ CANDIDATES.update({
     "n13": {**I1, "stacks": {"M16": 1, "M18B": 2}, "sizes": {**J5, "M18": (0.55, 0.25)}},
 })
 
+
+def command_energy(args, cells):
+    corner = (args.corner or ["tt_025C_0v50"])[0]
+    periods = {flop_name(c): args.period or 1 / CLOCK for c in cells}
+    if args.kit_period:
+        periods[KIT_FLOP] = args.kit_period
+    # at ss -40 C D is held only (the kit's flop works there only at its own, longer period)
+    return study_energy(cells, corner, activity=corner != "ss_n40C_0v50", periods=periods)
+
+
+def command_capacitance(args, cells):
+    texts = flop_texts(cells)
+    jobs = {f"cap_{flop_name(c)}": (ac_capacitance_deck("ck capacitance", "tt_025C_0v50", texts, flop_name(c)), [])
+            for c in cells}
+    return {name: ac_capacitance(output) for name, (_, output) in run_all(jobs).items()}
+
+
+def command_round(args, cells):
+    data = study_round(args.cell)
+    (OUT / "results").mkdir(parents=True, exist_ok=True)
+    (OUT / "results" / f"round6{'_' + args.part if args.part else ''}.json").write_text(
+        json.dumps(data, indent=1, sort_keys=True, default=str))
+    return data
+
+
+def command_at32k(args, cells):
+    data = study_toggle_at(cells, 1 / CLOCK, (args.corner or ["ss_n40C_0v50"])[0])
+    (OUT / "results").mkdir(parents=True, exist_ok=True)
+    (OUT / "results" / "at32k.json").write_text(json.dumps(data, indent=1, sort_keys=True))
+    return data
+
+
+COMMANDS = {
+    "period": lambda args, cells: study_period(cells, args.corner or COLD),
+    "setup": lambda args, cells: study_setup(cells, args.corner or COLD),
+    "energy": command_energy,
+    "capacitance": command_capacitance,
+    "events": lambda args, cells: study_events(cells, args.corner or COLD, (0, 3, 6)),
+    "function": lambda args, cells: study_events(cells, args.corner or list(CORNERS), (0, 3), vector="function"),
+    "screen": lambda args, cells: screen(cells),
+    "mismatch": lambda args, cells: study_mismatch(cells[0], args.corner or COLD, only=args.seed),
+    "draws": lambda args, cells: study_draws(cells[0]),
+    "round": command_round,
+    "report": lambda args, cells: write_report(),
+    "at32k": command_at32k,
+    "devices": lambda args, cells: study_device_current(
+        args.corner or ("tt_025C_0v50", "ss_n40C_0v50", "sf_n40C_0v50", "fs_n40C_0v50", "ff_085C_0v50")),
+}
+
+# the commands that keep their own files
+SAVED = ("round", "at32k", "report")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("study", choices=["period", "setup", "energy", "capacitance", "events", "function",
-                                          "screen", "mismatch", "draws", "round", "report", "at32k", "devices"])
+    parser.add_argument("study", choices=list(COMMANDS))
     parser.add_argument("--cell", action="append", help="cell, round5, a candidate or the kit flop")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--period", type=float)
@@ -1327,51 +1326,13 @@ def main():
     parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args()
     WORKERS_IN_USE[0] = args.workers
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice not found on PATH")
+    if args.study != "report":
+        preflight()
     cells = base_cells(args.cell or ["cell"])
     started = time.monotonic()
-    if args.study == "period":
-        data = study_period(cells, args.corner or COLD)
-    elif args.study == "setup":
-        data = study_setup(cells, args.corner or COLD)
-    elif args.study == "energy":
-        corner = (args.corner or ["tt_025C_0v50"])[0]
-        periods = {flop_name(c): args.period or 1 / CLOCK for c in cells}
-        if args.kit_period:
-            periods[KIT_FLOP] = args.kit_period
-        # at ss -40 C D is held only (the kit's flop works there only at its own, longer period)
-        data = study_energy(cells, corner, activity=corner != "ss_n40C_0v50", periods=periods)
-    elif args.study == "events":
-        data = study_events(cells, args.corner or COLD, (0, 3, 6))
-    elif args.study == "function":
-        data = study_events(cells, args.corner or list(CORNERS), (0, 3), vector="function")
-    elif args.study == "screen":
-        data = screen(cells)
-    elif args.study == "round":
-        data = study_round(args.cell)
-        (OUT / "results").mkdir(parents=True, exist_ok=True)
-        (OUT / "results" / f"round6{'_' + args.part if args.part else ''}.json").write_text(json.dumps(data, indent=1, sort_keys=True, default=str))
-    elif args.study == "at32k":
-        data = study_toggle_at(cells, 1 / CLOCK, (args.corner or ["ss_n40C_0v50"])[0])
-        (OUT / "results").mkdir(parents=True, exist_ok=True)
-        (OUT / "results" / "at32k.json").write_text(json.dumps(data, indent=1, sort_keys=True))
-    elif args.study == "report":
-        data = write_report()
-    elif args.study == "mismatch":
-        data = study_mismatch(cells[0], args.corner or COLD, only=args.seed)
-    elif args.study == "draws":
-        data = study_draws(cells[0])
-    elif args.study == "devices":
-        data = study_device_current(args.corner or ("tt_025C_0v50", "ss_n40C_0v50", "sf_n40C_0v50",
-                                                    "fs_n40C_0v50", "ff_085C_0v50"))
-    else:
-        texts = flop_texts(cells)
-        jobs = {f"cap_{flop_name(c)}": (ac_capacitance_deck("ck capacitance", "tt_025C_0v50", texts, flop_name(c)), [])
-                for c in cells}
-        data = {name: ac_capacitance(output) for name, (_, output) in run_all(jobs).items()}
+    data = COMMANDS[args.study](args, cells)
     (OUT / "results").mkdir(parents=True, exist_ok=True)
-    if args.study not in ("round", "at32k", "report"):
+    if args.study not in SAVED:
         tag = "_".join([args.study, *(args.cell or ["cell"]), *(args.corner or [])])
         (OUT / "results" / f"{tag}.json").write_text(json.dumps(data, indent=1, sort_keys=True, default=str))
     print(json.dumps(data, indent=1, sort_keys=True, default=str))
@@ -1381,6 +1342,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StudyError, CheckError, NetlistError) as error:
+    except (BenchError, CheckError, NetlistError) as error:
         print(f"clocking study: {error}", file=sys.stderr)
         sys.exit(1)

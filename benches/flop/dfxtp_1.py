@@ -2,21 +2,18 @@
 """Schematic study of alrow__dfxtp_1 at 0.5 V: function, race margin, mismatch, energy, leakage."""
 
 import argparse
-import concurrent.futures
 import json
 import math
-import os
 import random
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
+sys.path[:0] = [str(HERE), str(HERE.parent)]
 
-from checker import CheckError, Event, VDD, judge_copies, parse_measurements  # noqa: E402
+from bench import SPEC, BenchError, deck_head, preflight, run_decks  # noqa: E402
+from checker import CheckError, Event, VDD, judge_copies  # noqa: E402
 from netlist import Device, NetlistError, read_cdl, subckt  # noqa: E402
 
 ROOT = HERE.parents[1]
@@ -24,27 +21,21 @@ OUT = ROOT / "build" / "flop"
 CELL = ROOT / "cells" / "alrow__dfxtp_1" / "alrow__dfxtp_1.cdl"
 REFERENCE = HERE / "reference.cdl"
 DRIVER = ROOT / "cells" / "alrow__inv_1" / "alrow__inv_1.cdl"
-if "PDK_ROOT" not in os.environ:
-    sys.exit("PDK_ROOT is not set: it must name the folder of the sky130A kit")
-PDK_ROOT = Path(os.environ["PDK_ROOT"])
-PDK = os.environ.get("PDK", "sky130A")
-MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 
-OPTIONS = ".option gmin=1e-18 abstol=1e-16 chgtol=1e-19 vntol=1e-7 reltol=1e-4 method=gear"
 WORKERS = 3
 WORKERS_IN_USE = [WORKERS]
 FANOUT = 4
 
-# corners: name, section, mismatch section, temperature, half period, input ramp
+# half period and input ramp of each corner
 CORNERS = {
-    "tt_025C_0v50": ("tt", "tt_mm", 25, 20e-6, 2e-9),
-    "ss_n40C_0v50": ("ss", "ss_mm", -40, 2e-3, 100e-9),
-    "ff_085C_0v50": ("ff", "ff_mm", 85, 2e-6, 0.5e-9),
-    "sf_n40C_0v50": ("sf", "sf_mm", -40, 4e-3, 100e-9),
-    "fs_n40C_0v50": ("fs", "fs_mm", -40, 2e-3, 20e-9),
-    "fs_085C_0v50": ("fs", "fs_mm", 85, 2e-6, 0.5e-9),
+    "tt_025C_0v50": (20e-6, 2e-9),
+    "ss_n40C_0v50": (2e-3, 100e-9),
+    "ff_085C_0v50": (2e-6, 0.5e-9),
+    "sf_n40C_0v50": (4e-3, 100e-9),
+    "fs_n40C_0v50": (2e-3, 20e-9),
+    "fs_085C_0v50": (2e-6, 0.5e-9),
 }
-FIVE = ["tt_025C_0v50", "ss_n40C_0v50", "ff_085C_0v50", "sf_n40C_0v50", "fs_n40C_0v50"]
+FIVE = list(SPEC)
 MC_CORNERS = ["ss_n40C_0v50", "sf_n40C_0v50", "fs_n40C_0v50",
               "fs_085C_0v50", "tt_025C_0v50", "ff_085C_0v50"]
 MC_COPIES = 300
@@ -61,7 +52,7 @@ ENERGY_SEED = 3301
 CLOCK = 32.768e3
 
 
-class StudyError(Exception):
+class StudyError(BenchError):
     pass
 
 
@@ -165,12 +156,8 @@ def pwl(name, node, changes, ramp, invert):
 
 # decks
 
-def header(title, section, temp, seed=None):
-    lines = [f"* {title}", f".lib {MODELS} {section}", OPTIONS, ".option klu"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines += [f".temp {temp}", ""]
-    return lines
+def header(title, corner, mismatch=False, seed=None):
+    return deck_head(title, corner, mismatch, seed) + [""]
 
 
 def bench_copy(tag, flop, ck_in, d_in, supply, params=""):
@@ -229,9 +216,9 @@ PROBED = ("db", "n1", "n2", "n3")
 
 def function_deck(title, corner, cells, copies, seed=None, mismatch=False, probes=True, cycles=CYCLES):
     """copies: list of (flop subcircuit name, instance parameters)."""
-    section, mm_section, temp, half, ramp = CORNERS[corner]
+    half, ramp = CORNERS[corner]
     vector = Vector(half, ramp, cycles)
-    lines = header(title, mm_section if mismatch else section, temp, seed)
+    lines = header(title, corner, mismatch, seed)
     lines += cells + ["", f"vflop vflop 0 {VDD}", *sources(vector), ""]
     # Only Q and CK of each copy are stored. A 300-copy deck still needs
     # several GB, so run at most two of them side by side.
@@ -250,52 +237,22 @@ def function_deck(title, corner, cells, copies, seed=None, mismatch=False, probe
     if probes:
         nodes = " ".join(f"v(xf0.{node})" for node in PROBED)
         control += ["set wr_singlescale", "set wr_vecnames",
-                    f"wrdata {OUT / 'waves' / title.replace(' ', '_')}.txt v(ck0) v(d0) v(q0) {nodes}"]
+                    f"wrdata {title.replace(' ', '_')}.txt v(ck0) v(d0) v(q0) {nodes}"]
     lines += ["", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines), vector, (names, optional)
 
 
 # running
 
-def run_deck(name, text, wanted):
-    wanted, optional = wanted if isinstance(wanted, tuple) else (wanted, ())
-    folder = OUT / "runs" / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    started = time.monotonic()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise StudyError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    for line in output.splitlines():
-        lowered = line.lower()
-        if ("timestep too small" in lowered or "singular matrix" in lowered
-                or "fatal" in lowered or "no convergence" in lowered):
-            raise StudyError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
-    try:
-        values = parse_measurements(output, wanted, optional)
-    except CheckError as error:
-        raise StudyError(f"{name}: {error} (see {log})") from error
-    return values, seconds, output
-
-
 def run_all(jobs):
-    """jobs: list of (name, text, wanted); returns name -> (values, seconds, output)."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS_IN_USE[0]) as pool:
-        futures = {name: pool.submit(run_deck, name, text, wanted) for name, text, wanted in jobs}
-        results = {}
-        for name, future in futures.items():
-            results[name] = future.result()
-            print(f"  {name}: {results[name][1]:.0f} s", file=sys.stderr)
-        return results
+    """jobs: list of (name, text, wanted); returns name -> (values, seconds, log)."""
+    runs = run_decks(OUT / "runs", [(name, text) for name, text, _ in jobs], WORKERS_IN_USE[0])
+    results = {}
+    for name, _, wanted in jobs:
+        wanted, optional = wanted if isinstance(wanted, tuple) else (wanted, ())
+        run = runs[name]
+        results[name] = run.values(wanted, optional), run.seconds, run.log
+    return results
 
 
 def save(name, data):
@@ -500,11 +457,11 @@ RACE_CYCLES = [
 
 
 def race_deck(corner, candidates):
-    section, _, temp, half, ramp = CORNERS[corner]
+    half, ramp = CORNERS[corner]
     vector = Vector(half, ramp, RACE_CYCLES)
     driver = read_cdl(DRIVER)
     flop = read_cdl(REFERENCE)
-    lines = header(f"alrow__dfxtp_1 race margin, {corner}", section, temp)
+    lines = header(f"alrow__dfxtp_1 race margin, {corner}", corner)
     lines += [subckt(driver)]
     copies = []
     for name, m16, m17, foot, second in candidates:
@@ -604,8 +561,7 @@ def study_mismatch(corners, copies=MC_COPIES, seed=MC_SEED):
 
 def study_seed(seed=MC_SEED):
     """Two flop copies in one deck with one seed must draw different thresholds."""
-    section = "ss_mm"
-    lines = header("alrow__dfxtp_1 mismatch draw check", section, -40, seed)
+    lines = header("alrow__dfxtp_1 mismatch draw check", "ss_n40C_0v50", mismatch=True, seed=seed)
     cells, flop = cells_text()
     lines += cells + ["", f"vdd vdd 0 {VDD}", "vck ck 0 0", "vd d 0 0"]
     for index in range(2):
@@ -647,12 +603,11 @@ def ratio_deck(corner):
     current can be injected, and the state (CK low, D low, Q high) is
     set by nodesets.
     """
-    section, _, temp, *_ = CORNERS[corner]
     driver = read_cdl(DRIVER)
     flop = read_cdl(CELL)
     probe = flop.variant("probe", {})
     probe.pins = flop.pins + ["N1", "N2", "N3"]
-    lines = header(f"alrow__dfxtp_1 race ratio, {corner}", section, temp)
+    lines = header(f"alrow__dfxtp_1 race ratio, {corner}", corner)
     lines += [subckt(driver), subckt(probe), "", f"vdd vdd 0 {VDD}", "vlow low 0 0"]
     for node in ("n1", "n2"):
         lines += [f"xf_{node} low low 0 0 vdd vdd q_{node} n1_{node} n2_{node} n3_{node} probe",
@@ -724,7 +679,7 @@ def flop_cells(flop=None):
 
 
 def energy_deck(corner="tt_025C_0v50", frequency=CLOCK, flop=None):
-    section, _, temp, _, ramp = CORNERS[corner]
+    _, ramp = CORNERS[corner]
     period = 1 / frequency
     picks = sorted(random.Random(ENERGY_SEED).sample(range(ENERGY_CYCLES), ENERGY_CHANGES))
     total = ENERGY_CYCLES + ENERGY_WARMUP
@@ -738,7 +693,7 @@ def energy_deck(corner="tt_025C_0v50", frequency=CLOCK, flop=None):
         level = 1 - level
         patterns["a10"].append((start + cycle * period + period / 4, level))
     cells, name = flop_cells(flop)
-    lines = header(f"{name} energy, {corner}, {frequency:g} Hz", section, temp)
+    lines = header(f"{name} energy, {corner}, {frequency:g} Hz", corner)
     lines += cells + ["", pwl("vck", "ckin", ck, ramp, True)]
     control = [f"tran {period / 200:.4e} {start + ENERGY_CYCLES * period:.6e}"]
     wanted = []
@@ -823,9 +778,9 @@ STATES = [
 
 
 def leakage_deck(corner, flop=None):
-    section, _, temp, half, ramp = CORNERS[corner]
+    half, ramp = CORNERS[corner]
     cells, flop_name = flop_cells(flop)
-    lines = header(f"{flop_name} leakage, {corner}", section, temp)
+    lines = header(f"{flop_name} leakage, {corner}", corner)
     lines += cells + ["", f"vdrv vdrv 0 {VDD}"]
     hold = 20 * half
     edge = 2 * half
@@ -869,10 +824,36 @@ def study_leakage(corners=("tt_025C_0v50", "ff_085C_0v50")):
     return data
 
 
+def event_failures(data):
+    return {corner: row["failures"] for corner, row in data.items() if row["failures"]}
+
+
+def equal_draws(data):
+    if all(abs(data[f"vth_{d}_0"] - data[f"vth_{d}_1"]) < 1e-6 for d in ("m16", "m17", "m3", "mqp")):
+        return {"seed": "the two copies drew equal thresholds"}
+    return {}
+
+
+COMMANDS = {
+    "function": lambda args: study_function(args.corner or FIVE),
+    "race": lambda args: study_race(args.corner or FIVE),
+    "sizing": lambda args: study_sizing(args.corner or FIVE, args.round),
+    "ratio": lambda args: study_ratio(args.corner or FIVE),
+    "seed": lambda args: study_seed(),
+    "mismatch": lambda args: study_mismatch(args.corner or MC_CORNERS, args.copies),
+    "energy": lambda args: study_energy(tuple(args.frequency or (CLOCK,))),
+    "leakage": lambda args: study_leakage(tuple(args.corner or ("tt_025C_0v50", "ff_085C_0v50"))),
+    "compare": lambda args: study_compare(),
+    "probe": lambda args: study_probe(tuple(args.corner or ("ss_n40C_0v50", "sf_n40C_0v50"))),
+}
+
+# the commands whose data can hold failures
+FAILURES = {"function": event_failures, "mismatch": event_failures, "seed": equal_draws}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("study", choices=["function", "race", "sizing", "ratio", "seed", "mismatch", "energy", "leakage",
-                                          "compare", "probe"])
+    parser.add_argument("study", choices=list(COMMANDS))
     parser.add_argument("--corner", action="append")
     parser.add_argument("--copies", type=int, default=MC_COPIES)
     parser.add_argument("--round", type=int, default=max(SIZINGS))
@@ -880,50 +861,14 @@ def main():
     parser.add_argument("--frequency", type=float, action="append")
     args = parser.parse_args()
 
-    if not MODELS.is_file():
-        raise StudyError(f"kit models not found at {MODELS}")
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice not found on PATH")
-    for folder in ("runs", "waves", "results"):
+    preflight()
+    for folder in ("runs", "results"):
         (OUT / folder).mkdir(parents=True, exist_ok=True)
-    # ngspice runs two OpenMP threads per process unless its .spiceinit says
-    # otherwise, so every run folder gets one (run_deck)
-
     WORKERS_IN_USE[0] = min(args.workers, WORKERS)
 
     started = time.monotonic()
-    if args.study == "function":
-        data = study_function(args.corner or FIVE)
-        failed = {corner: row["failures"] for corner, row in data.items() if row["failures"]}
-    elif args.study == "race":
-        data = study_race(args.corner or FIVE)
-        failed = {}
-    elif args.study == "sizing":
-        data = study_sizing(args.corner or FIVE, args.round)
-        failed = {}
-    elif args.study == "ratio":
-        data = study_ratio(args.corner or FIVE)
-        failed = {}
-    elif args.study == "probe":
-        data = study_probe(tuple(args.corner or ("ss_n40C_0v50", "sf_n40C_0v50")))
-        failed = {}
-    elif args.study == "compare":
-        data = study_compare()
-        failed = {}
-    elif args.study == "seed":
-        data = study_seed()
-        failed = {}
-        if all(abs(data[f"vth_{d}_0"] - data[f"vth_{d}_1"]) < 1e-6 for d in ("m16", "m17", "m3", "mqp")):
-            failed = {"seed": "the two copies drew equal thresholds"}
-    elif args.study == "mismatch":
-        data = study_mismatch(args.corner or MC_CORNERS, args.copies)
-        failed = {corner: row["failures"] for corner, row in data.items() if row["failures"]}
-    elif args.study == "energy":
-        data = study_energy(tuple(args.frequency or (CLOCK,)))
-        failed = {}
-    else:
-        data = study_leakage(tuple(args.corner or ("tt_025C_0v50", "ff_085C_0v50")))
-        failed = {}
+    data = COMMANDS[args.study](args)
+    failed = FAILURES[args.study](data) if args.study in FAILURES else {}
     print(json.dumps(data, indent=1, sort_keys=True))
     print(f"run time {time.monotonic() - started:.0f} s", file=sys.stderr)
     if failed:
@@ -933,6 +878,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StudyError, CheckError, NetlistError) as error:
+    except (BenchError, CheckError, NetlistError) as error:
         print(f"dfxtp_1 study: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,40 +1,29 @@
 #!/usr/bin/env python3
 """Schematic sizing study of alrow__inv_1 at 0.5 V over the five corners."""
 
-import concurrent.futures
 import csv
 import math
-import os
-import re
-import shutil
 import statistics
-import subprocess
 import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bench import SKEW, SLOW, VDD, BenchError, deck_head, eng, preflight, run_decks, table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "sizing" / "inv_1"
-if "PDK_ROOT" not in os.environ:
-    sys.exit("PDK_ROOT is not set: it must name the folder of the sky130A kit")
-PDK_ROOT = Path(os.environ["PDK_ROOT"])
-PDK = os.environ.get("PDK", "sky130A")
-MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
-
-VDD = 0.5
-OPTIONS = ".option gmin=1e-18 abstol=1e-16 chgtol=1e-19 vntol=1e-7 reltol=1e-4 method=gear"
 WORKERS = 4
 
-# corners: name, library section, temperature, first-pass slew and hold
-CORNERS = [
-    ("tt_025C_0v50", "tt", 25, 50e-9, 10e-6),
-    ("ss_n40C_0v50", "ss", -40, 5e-6, 500e-6),
-    ("ff_085C_0v50", "ff", 85, 5e-9, 2e-6),
-    ("sf_n40C_0v50", "sf", -40, 10e-6, 1e-3),
-    ("fs_n40C_0v50", "fs", -40, 300e-9, 300e-6),
-]
-SLOW = "ss_n40C_0v50"
-SKEW = ("sf_n40C_0v50", "fs_n40C_0v50")
+# first-pass slew and hold of each corner
+CORNERS = {
+    "tt_025C_0v50": (50e-9, 10e-6),
+    "ss_n40C_0v50": (5e-6, 500e-6),
+    "ff_085C_0v50": (5e-9, 2e-6),
+    "sf_n40C_0v50": (10e-6, 1e-3),
+    "fs_n40C_0v50": (300e-9, 300e-6),
+}
 
 NFET_L = (0.15, 0.25, 0.35, 0.5, 0.75, 1.0)
 NFET_W = (0.42, 0.65, 1.0, 1.3)
@@ -63,22 +52,14 @@ SHOWN = ((0.42, 0.65), (0.42, 1.65), (1.0, 1.65))
 PASSES = 3
 MC_SAMPLES = 100
 MC_SEED = 4177
-MC_CORNERS = [
-    ("ss_n40C_0v50", "ss_mm", -40),
-    ("sf_n40C_0v50", "sf_mm", -40),
-    ("fs_n40C_0v50", "fs_mm", -40),
-]
+MC_CORNERS = ["ss_n40C_0v50", "sf_n40C_0v50", "fs_n40C_0v50"]
 
 # mismatch slope of the threshold in the kit's models, mV um
 MISMATCH_N = 5.456
 MISMATCH_P = 5.856
 
-LINE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
-FATAL = re.compile(r"fatal|timestep too small|singular matrix|no convergence",
-                   re.IGNORECASE)
 
-
-class StudyError(Exception):
+class StudyError(BenchError):
     pass
 
 
@@ -97,15 +78,6 @@ def tag(size):
     return f"n{wn:g}/{ln:g} p{wp:g}/{PFET_L:g}"
 
 
-def eng(value, unit="s"):
-    scale = [(1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")]
-    prefix, factor = "", 1.0
-    for step, name in scale:
-        if abs(value) >= step * 0.9995:
-            prefix, factor = name, step
-    return f"{value / factor:.3g} {prefix}{unit}"
-
-
 # deck pieces
 
 def diffusion(width):
@@ -113,17 +85,9 @@ def diffusion(width):
             f"pd={{2*({width}+{DIFFUSION})}} ps={{2*({width}+{DIFFUSION})}}")
 
 
-def header(title, section, temp, seed=None):
-    lines = [
-        f"* {title}",
-        f".lib {MODELS} {section}",
-        OPTIONS,
-        ".option klu",
-    ]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
+def header(title, corner, mismatch=False, seed=None):
+    lines = deck_head(title, corner, mismatch, seed)
     lines += [
-        f".temp {temp}",
         "",
         ".subckt inv a y vpwr vgnd nw=0.42 nl=0.5 pw=1.65",
         "XN y a vgnd vgnd sky130_fd_pr__nfet_01v8_lvt W={nw} L={nl} " + diffusion("nw"),
@@ -223,9 +187,9 @@ def vtc_lines(source, nodes, path):
 
 # decks
 
-def nominal_deck(name, corner, section, temp, edges, ss_edges, final):
+def nominal_deck(name, corner, edges, ss_edges, final):
     """One deck per corner and nfet length; edges maps candidate index to its input."""
-    lines = header(f"alrow__inv_1 sizing, {corner}", section, temp)
+    lines = header(f"alrow__inv_1 sizing, {corner}", corner)
     control = []
 
     # Static benches only go into the last pass, because every device in
@@ -266,33 +230,28 @@ def nominal_deck(name, corner, section, temp, edges, ss_edges, final):
         for index in edges:
             head += [f"let lk0_{index} = -i(vlk0_{index})", f"print lk0_{index}",
                      f"let lk1_{index} = -i(vlk1_{index})", f"print lk1_{index}"]
-        head += vtc_lines("vvt", [f"vtc{index}" for index in edges], OUT / f"{name}_vtc.txt")
+        head += vtc_lines("vvt", [f"vtc{index}" for index in edges], f"{name}_vtc.txt")
     head.append(transient(list(edges.values()) + list((ss_edges or {}).values())))
     lines += ["", ".control", *head, *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def mismatch_deck(name, corner, section, temp, size, edge):
-    lines = header(f"alrow__inv_1 mismatch, {corner}, {tag(size)}", section, temp, seed=MC_SEED)
+def mismatch_deck(name, corner, size, edge):
+    lines = header(f"alrow__inv_1 mismatch, {corner}, {tag(size)}", corner, mismatch=True, seed=MC_SEED)
     lines += ["", edge.source("vin", "a")]
     control = []
     for index in range(MC_SAMPLES):
         lines += fo4(f"dut{index}", "a", f"y{index}", size)
         control += edge_measures(f"m{index}", "a", f"y{index}", edge)
-    head = vtc_lines("vin", [f"y{index}" for index in range(MC_SAMPLES)], OUT / f"{name}_vtc.txt")
+    head = vtc_lines("vin", [f"y{index}" for index in range(MC_SAMPLES)], f"{name}_vtc.txt")
     head.append(transient([edge]))
     lines += ["", ".control", *head, *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def probe_deck(corner, section, temp):
-    lines = [
-        f"* pfet on-current per micron, {corner}",
-        f".lib {MODELS} {section}",
-        OPTIONS,
-        f".temp {temp}",
-        f"vs s 0 {VDD}",
-    ]
+def probe_deck(corner):
+    lines = deck_head(f"pfet on-current per micron, {corner}", corner, klu=False)
+    lines.append(f"vs s 0 {VDD}")
     control = ["op"]
     for index, width in enumerate(PFET_W):
         lines += [
@@ -304,48 +263,13 @@ def probe_deck(corner, section, temp):
     return "\n".join(lines)
 
 
-# running
-
-def run_deck(name, text):
-    deck = OUT / f"{name}.sp"
-    log = OUT / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=OUT,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise StudyError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    values = {}
-    for line in output.splitlines():
-        if FATAL.search(line):
-            raise StudyError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
-        match = LINE.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
-
-
-def run_all(jobs):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run_deck, name, text) for name, text in jobs}
-        return {name: future.result() for name, future in futures.items()}
-
-
-def need(values, key, where):
-    if key not in values:
-        raise StudyError(f"measurement {key} missing in {where}")
-    return values[key]
-
-
 # measurements
 
-def edge_result(values, prefix, edge, where):
-    result = {key: need(values, f"{prefix}_{key}", where)
-              for key in ("tphl", "tplh", "tf", "tr", "vlow", "vhigh")}
+def edge_result(values, prefix, edge):
+    result = {key: values.value(f"{prefix}_{key}") for key in ("tphl", "tplh", "tf", "tr", "vlow", "vhigh")}
     result["settled"] = result["vlow"] < 0.1 * VDD and result["vhigh"] > 0.9 * VDD
-    result["settle_fall"] = need(values, f"{prefix}_sfall", where) - edge.rise_mid
-    result["settle_rise"] = need(values, f"{prefix}_srise", where) - edge.fall_mid
+    result["settle_fall"] = values.value(f"{prefix}_sfall") - edge.rise_mid
+    result["settle_rise"] = values.value(f"{prefix}_srise") - edge.fall_mid
     return result
 
 
@@ -413,19 +337,19 @@ def nominal_study():
     groups = {length: [i for i, size in enumerate(CANDIDATES) if size[1] == length]
               for length in NFET_L}
     ramps, holds, history = {}, {}, {}
-    for corner, _, _, guess, hold in CORNERS:
+    for corner, (guess, hold) in CORNERS.items():
         ramps[corner] = [(guess / 0.6, guess / 0.6) for _ in CANDIDATES]
         history[corner] = [[] for _ in CANDIDATES]
         for length in NFET_L:
             holds[corner, length] = hold
 
-    results = {corner: [None] * len(CANDIDATES) for corner, *_ in CORNERS}
-    edges = {corner: {} for corner, *_ in CORNERS}
+    results = {corner: [None] * len(CANDIDATES) for corner in CORNERS}
+    edges = {corner: {} for corner in CORNERS}
     ss_edges = {corner: {} for corner in SKEW}
     for number in range(1, PASSES + 1):
         final = number == PASSES
         jobs, decks = [], []
-        for corner, section, temp, *_ in CORNERS:
+        for corner in CORNERS:
             for length, members in groups.items():
                 hold = holds[corner, length]
                 skew = None
@@ -436,21 +360,21 @@ def nominal_study():
                 own = dict(zip(members, schedule([ramps[corner][i] for i in members], hold)))
                 edges[corner].update(own)
                 name = f"{corner}_l{length:g}_pass{number}".replace(".", "p")
-                jobs.append((name, nominal_deck(name, corner, section, temp, own, skew, final)))
+                jobs.append((name, nominal_deck(name, corner, own, skew, final)))
                 decks.append((name, corner, length, members))
 
         started = time.monotonic()
-        values = run_all(jobs)
+        runs = run_decks(OUT / "runs", jobs, WORKERS)
         print(f"pass {number}: {len(jobs)} decks in {time.monotonic() - started:.0f} s",
               file=sys.stderr)
 
         for name, corner, length, members in decks:
-            data = values[name]
+            data = runs[name].measurements()
             longest = 0.0
             for index in members:
                 size = CANDIDATES[index]
                 edge = edges[corner][index]
-                row = edge_result(data, f"c{index}", edge, name)
+                row = edge_result(data, f"c{index}", edge)
                 if not row["settled"]:
                     raise StudyError(f"{tag(size)} did not settle within its hold in {name}")
                 row["slew_in_rise"] = edge.rise * 0.6
@@ -458,12 +382,12 @@ def nominal_study():
                 row["residual"] = max(abs(row["tr"] / row["slew_in_rise"] - 1),
                                       abs(row["tf"] / row["slew_in_fall"] - 1))
                 if final:
-                    row["leak0"] = need(data, f"lk0_{index}", name)
-                    row["leak1"] = need(data, f"lk1_{index}", name)
-                    charge = -need(data, f"c{index}_qr", name) + need(data, f"c{index}_qf", name)
+                    row["leak0"] = data.value(f"lk0_{index}")
+                    row["leak1"] = data.value(f"lk1_{index}")
+                    charge = -data.value(f"c{index}_qr") + data.value(f"c{index}_qf")
                     row["cin"] = charge / (2 * VDD)
                     if corner in SKEW:
-                        point = edge_result(data, f"s{index}", ss_edges[corner][index], name)
+                        point = edge_result(data, f"s{index}", ss_edges[corner][index])
                         if not point["settled"]:
                             raise StudyError(f"{tag(size)} on the ss ramps did not settle in {name}")
                         row["ss_point"] = point
@@ -479,7 +403,7 @@ def nominal_study():
                 holds[corner, length] = 3 * longest
 
     for name, corner, length, members in decks:
-        vin, curves = read_vtc(OUT / f"{name}_vtc.txt", len(members))
+        vin, curves = read_vtc(runs[name].file(f"{name}_vtc.txt"), len(members))
         for index, curve in zip(members, curves):
             figures = vtc_figures(vin, curve)
             if figures is None:
@@ -495,51 +419,41 @@ def deck_name(corner, size):
 
 def mismatch_and_probe(edges):
     jobs, plan = [], []
-    for corner, section, temp in MC_CORNERS:
+    for corner in MC_CORNERS:
         for size in (CONTENDERS if corner == SLOW else [CHOSEN]):
             nominal = edges[corner][CANDIDATES.index(size)]
             # Mismatch can slow a sample several times over, so the hold is
             # four times the nominal one.
             edge = schedule([(nominal.rise, nominal.fall)], 4 * nominal.hold)[0]
             name = deck_name(corner, size)
-            jobs.append((name, mismatch_deck(name, corner, section, temp, size, edge)))
+            jobs.append((name, mismatch_deck(name, corner, size, edge)))
             plan.append((name, corner, size, edge))
-    probes = [(corner, section, temp) for corner, section, temp, *_ in CORNERS
-              if corner in (SLOW, "sf_n40C_0v50")]
-    jobs += [(f"probe_{corner}", probe_deck(corner, section, temp)) for corner, section, temp in probes]
+    probes = [corner for corner in CORNERS if corner in (SLOW, "sf_n40C_0v50")]
+    jobs += [(f"probe_{corner}", probe_deck(corner)) for corner in probes]
 
     started = time.monotonic()
-    values = run_all(jobs)
+    runs = run_decks(OUT / "runs", jobs, WORKERS)
     print(f"mismatch and probe: {len(jobs)} decks in {time.monotonic() - started:.0f} s",
           file=sys.stderr)
 
     mismatch = {}
     for name, corner, size, edge in plan:
-        data = values[name]
-        samples = [edge_result(data, f"m{index}", edge, name) for index in range(MC_SAMPLES)]
-        vin, curves = read_vtc(OUT / f"{name}_vtc.txt", MC_SAMPLES)
+        data = runs[name].measurements()
+        samples = [edge_result(data, f"m{index}", edge) for index in range(MC_SAMPLES)]
+        vin, curves = read_vtc(runs[name].file(f"{name}_vtc.txt"), MC_SAMPLES)
         figures = [vtc_figures(vin, curve) for curve in curves]
         if any(f is None for f in figures):
             raise StudyError(f"a sample in {name} has no VM or unity-gain points")
         mismatch[corner, size] = {"samples": samples, "vtc": figures, "edge": edge}
 
     probe = {}
-    for corner, _, _ in probes:
-        name = f"probe_{corner}"
-        probe[corner] = [need(values[name], f"ip{index}", name) for index in range(len(PFET_W))]
+    for corner in probes:
+        data = runs[f"probe_{corner}"].measurements()
+        probe[corner] = [data.value(f"ip{index}") for index in range(len(PFET_W))]
     return mismatch, probe
 
 
 # reports
-
-def table(title, head, rows):
-    widths = [max(len(str(x)) for x in column) for column in zip(head, *rows)]
-    print(f"\n{title}")
-    print("  ".join(str(h).ljust(w) for h, w in zip(head, widths)).rstrip())
-    print("  ".join("-" * w for w in widths))
-    for row in rows:
-        print("  ".join(str(x).ljust(w) for x, w in zip(row, widths)).rstrip())
-
 
 def write_csv(results):
     path = OUT / "candidates.csv"
@@ -549,7 +463,7 @@ def write_csv(results):
         writer = csv.writer(handle)
         writer.writerow(["corner", "nfet_w", "nfet_l", "pfet_w", "sites", *keys,
                          "ss_point_tphl", "ss_point_tplh"])
-        for corner, *_ in CORNERS:
+        for corner in CORNERS:
             for size, row in zip(CANDIDATES, results[corner]):
                 point = row.get("ss_point")
                 extra = [point["tphl"], point["tplh"]] if point else ["", ""]
@@ -573,7 +487,7 @@ def report(results, mismatch, probe):
             continue
         rise, fall = skew_ratios(results, index)
         sigma_n, sigma_p = sigma_vt(size)
-        corners = [results[corner][index] for corner, *_ in CORNERS]
+        corners = [results[corner][index] for corner in CORNERS]
         rows.append([
             f"{size[0]:g}", f"{size[1]:g}", f"{size[2]:g}", sites(size[1]),
             eng(tt[index]["tphl"]), eng(tt[index]["tplh"]),
@@ -597,14 +511,14 @@ def report(results, mismatch, probe):
           f"{ratios[best_rise][0]:.2f} ({tag(CANDIDATES[best_rise])})")
     print(f"lowest fs/ss fall ratio of all candidates: "
           f"{ratios[best_fall][1]:.2f} ({tag(CANDIDATES[best_fall])})")
-    for corner, *_ in CORNERS:
+    for corner in CORNERS:
         worst = max(row["residual"] for row in results[corner])
         print(f"{corner}: ramp against output slew, worst mismatch {worst * 100:.1f}% "
               f"after {PASSES} passes")
 
     index = CANDIDATES.index(CHOSEN)
     rows = []
-    for corner, *_ in CORNERS:
+    for corner in CORNERS:
         r = results[corner][index]
         rows.append([corner, eng(r["slew_in_rise"]), eng(r["slew_in_fall"]),
                      eng(r["tplh"]), eng(r["tphl"]), eng(r["tr"]), eng(r["tf"]),
@@ -658,14 +572,8 @@ def report(results, mismatch, probe):
 
 
 def main():
-    if not MODELS.is_file():
-        raise StudyError(f"kit models not found at {MODELS}")
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice not found on PATH")
+    preflight()
     OUT.mkdir(parents=True, exist_ok=True)
-    # ngspice runs two OpenMP threads per process unless told otherwise,
-    # and OMP_NUM_THREADS alone does not change that.
-    (OUT / ".spiceinit").write_text("set num_threads=1\n")
 
     started = time.monotonic()
     results, edges = nominal_study()
@@ -684,6 +592,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except StudyError as error:
+    except BenchError as error:
         print(f"inv_1 sizing: {error}", file=sys.stderr)
         sys.exit(1)

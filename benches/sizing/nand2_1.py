@@ -1,41 +1,29 @@
 #!/usr/bin/env python3
 """Schematic sizing study of alrow__nand2_1 at 0.5 V over the five corners."""
 
-import concurrent.futures
 import csv
 import math
-import os
-import re
-import shutil
 import statistics
-import subprocess
 import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bench import SKEW, SLOW, VDD, BenchError, deck_head, eng, preflight, run_decks, table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "sizing" / "nand2_1"
-if "PDK_ROOT" not in os.environ:
-    sys.exit("PDK_ROOT is not set: it must name the folder of the sky130A kit")
-PDK_ROOT = Path(os.environ["PDK_ROOT"])
-PDK = os.environ.get("PDK", "sky130A")
-MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
-
-VDD = 0.5
-OPTIONS = ".option gmin=1e-18 abstol=1e-16 chgtol=1e-19 vntol=1e-7 reltol=1e-4 method=gear"
 WORKERS = 2
 
-# corners: name, library section, temperature, hold before each input edge,
-# first guess of the inv_1 rise and fall slews
-CORNERS = [
-    ("tt_025C_0v50", "tt", 25, 10e-6, (80.8e-9, 15.6e-9)),
-    ("ss_n40C_0v50", "ss", -40, 1e-3, (10.7e-6, 1.27e-6)),
-    ("ff_085C_0v50", "ff", 85, 1e-6, (3.14e-9, 4.13e-9)),
-    ("sf_n40C_0v50", "sf", -40, 2e-3, (20.6e-6, 2.37e-6)),
-    ("fs_n40C_0v50", "fs", -40, 300e-6, (561e-9, 176e-9)),
-]
-SLOW = "ss_n40C_0v50"
-SKEW = ("sf_n40C_0v50", "fs_n40C_0v50")
+# hold before each input edge, first guess of the inv_1 rise and fall slews
+CORNERS = {
+    "tt_025C_0v50": (10e-6, (80.8e-9, 15.6e-9)),
+    "ss_n40C_0v50": (1e-3, (10.7e-6, 1.27e-6)),
+    "ff_085C_0v50": (1e-6, (3.14e-9, 4.13e-9)),
+    "sf_n40C_0v50": (2e-3, (20.6e-6, 2.37e-6)),
+    "fs_n40C_0v50": (300e-6, (561e-9, 176e-9)),
+}
 
 NFET_L = (0.15, 0.25, 0.3, 0.35, 0.5, 0.75, 1.0)
 NFET_W = (0.42, 0.65, 1.0, 1.34)
@@ -62,11 +50,7 @@ SINGLE = ("a", "b")
 
 MC_SAMPLES = 100
 MC_SEED = 5281
-MC_CORNERS = [
-    ("ss_n40C_0v50", "ss_mm", -40),
-    ("sf_n40C_0v50", "sf_mm", -40),
-    ("fs_n40C_0v50", "fs_mm", -40),
-]
+MC_CORNERS = ["ss_n40C_0v50", "sf_n40C_0v50", "fs_n40C_0v50"]
 
 # mismatch slope of the threshold in the kit's models, mV um
 MISMATCH_N = 5.456
@@ -78,12 +62,8 @@ MISMATCH_P = 5.856
 CONTACTED = 0.29
 SHARED_N = 0.21
 
-LINE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
-FATAL = re.compile(r"fatal|timestep too small|singular matrix|no convergence",
-                   re.IGNORECASE)
 
-
-class StudyError(Exception):
+class StudyError(BenchError):
     pass
 
 
@@ -101,17 +81,6 @@ def tag(size):
     return f"n{wn:g}/{ln:g} p{wp:g}/{PFET_L:g}"
 
 
-def eng(value, unit="s"):
-    if value is None:
-        return "--"
-    scale = [(1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")]
-    prefix, factor = "", 1.0
-    for step, name in scale:
-        if abs(value) >= step * 0.9995:
-            prefix, factor = name, step
-    return f"{value / factor:.3g} {prefix}{unit}"
-
-
 # deck pieces
 
 def junction(side, width, length, shared=False):
@@ -120,19 +89,11 @@ def junction(side, width, length, shared=False):
     return f"a{side}={{{length:g}*{width}}} p{side}={{2*({width}+{length:g})}}"
 
 
-def header(title, section, temp, seed=None):
-    lines = [
-        f"* {title}",
-        f".lib {MODELS} {section}",
-        OPTIONS,
-        ".option klu",
-    ]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
+def header(title, corner, mismatch=False, seed=None):
+    lines = deck_head(title, corner, mismatch, seed)
     nfet = "sky130_fd_pr__nfet_01v8_lvt"
     pfet = "sky130_fd_pr__pfet_01v8"
     lines += [
-        f".temp {temp}",
         "",
         ".subckt nand2 a b y vpwr vgnd nw=0.42 nl=0.5 pw=1.3",
         f"XMA y a mid vgnd {nfet} W={{nw}} L={{nl}} "
@@ -258,8 +219,8 @@ def vtc_lines(source, nodes, path):
 
 # decks
 
-def reference_deck(corner, section, temp, edge):
-    lines = header(f"alrow__inv_1 table point, {corner}", section, temp)
+def reference_deck(corner, edge):
+    lines = header(f"alrow__inv_1 table point, {corner}", corner)
     lines += ["", edge.source("vin", "in"), f"xref in ref_y vpwr 0 inv {INV_ARGS}",
               *loads("ref", "ref_y")]
     control = [transient([edge]), *edge_measures("ref", "in", "ref_y", edge)]
@@ -267,8 +228,8 @@ def reference_deck(corner, section, temp, edge):
     return "\n".join(lines)
 
 
-def sweep_deck(name, corner, section, temp, members, edge, ss_edge):
-    lines = header(f"alrow__nand2_1 sizing, {corner}", section, temp)
+def sweep_deck(corner, members, edge, ss_edge):
+    lines = header(f"alrow__nand2_1 sizing, {corner}", corner)
     lines += ["", *sources("vin", "in", edge), "", "* inv_1 reference"]
     lines += [f"xref in ref_y vpwr 0 inv {INV_ARGS}", *loads("ref", "ref_y")]
     control = edge_measures("ref", "in", "ref_y", edge)
@@ -321,8 +282,8 @@ def sweep_deck(name, corner, section, temp, members, edge, ss_edge):
     return "\n".join(lines)
 
 
-def mismatch_deck(name, corner, section, temp, size, edge):
-    lines = header(f"alrow__nand2_1 mismatch, {corner}, {tag(size)}", section, temp, seed=MC_SEED)
+def mismatch_deck(corner, size, edge):
+    lines = header(f"alrow__nand2_1 mismatch, {corner}, {tag(size)}", corner, mismatch=True, seed=MC_SEED)
     lines += ["", *sources("vin", "in", edge)]
     control = [transient([edge])]
     for index in range(MC_SAMPLES):
@@ -334,7 +295,7 @@ def mismatch_deck(name, corner, section, temp, size, edge):
     return "\n".join(lines)
 
 
-def vtc_deck(name, corner, section, temp, size):
+def vtc_deck(name, corner, size):
     """DC sweep of one sizing, A with B high and B with A high, and the inv_1.
 
     The DC sweep is kept out of the sweep decks and done here for one sizing
@@ -342,21 +303,21 @@ def vtc_deck(name, corner, section, temp, size):
     copies at the cold corners, the node between the off nfets sits on
     attoamps, and every sweep point fell back to a transient operating point.
     """
-    lines = header(f"alrow__nand2_1 transfer curves, {corner}, {tag(size)}", section, temp)
+    lines = header(f"alrow__nand2_1 transfer curves, {corner}, {tag(size)}", corner)
     lines.insert(4, ".option itl1=500 itl2=500")
     args = size_args(size)
     lines += ["", f"vin in 0 0",
               f"xa in vpwr ya vpwr 0 nand2 {args}",
               f"xb vpwr in yb vpwr 0 nand2 {args}",
               f"xref in ref_y vpwr 0 inv {INV_ARGS}"]
-    control = vtc_lines("vin", ["ya", "yb", "ref_y"], OUT / f"{name}.txt")
+    control = vtc_lines("vin", ["ya", "yb", "ref_y"], f"{name}.txt")
     lines += ["", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def sharp_deck(corner, section, temp, edge):
+def sharp_deck(corner, edge):
     """The contenders and inv_1 on fast ramps, where the pull-down itself sets the fall."""
-    lines = header(f"alrow__nand2_1 on fast ramps, {corner}", section, temp)
+    lines = header(f"alrow__nand2_1 on fast ramps, {corner}", corner)
     lines += ["", *sources("vin", "in", edge), f"xref in ref_y vpwr 0 inv {INV_ARGS}",
               *loads("ref", "ref_y")]
     control = [transient([edge]), *edge_measures("ref", "in", "ref_y", edge)]
@@ -369,49 +330,13 @@ def sharp_deck(corner, section, temp, edge):
     return "\n".join(lines)
 
 
-# running
-
-def run_deck(name, text):
-    deck = OUT / f"{name}.sp"
-    log = OUT / f"{name}.log"
-    deck.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=OUT, env=environment,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise StudyError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    values = {}
-    for line in output.splitlines():
-        if FATAL.search(line):
-            raise StudyError(f"ngspice reported '{line.strip()}' on {deck}, see {log}")
-        match = LINE.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
-
-
-def run_all(jobs):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run_deck, name, text) for name, text in jobs}
-        return {name: future.result() for name, future in futures.items()}
-
-
-def need(values, key, where):
-    if key not in values:
-        raise StudyError(f"measurement {key} missing in {where}")
-    return values[key]
-
-
 # measurements
 
-def edge_result(values, prefix, edge, where):
-    result = {key: need(values, f"{prefix}_{key}", where)
-              for key in ("tphl", "tplh", "tf", "tr", "vlow", "vhigh")}
+def edge_result(values, prefix, edge):
+    result = {key: values.value(f"{prefix}_{key}") for key in ("tphl", "tplh", "tf", "tr", "vlow", "vhigh")}
     result["settled"] = result["vlow"] < 0.1 * VDD and result["vhigh"] > 0.9 * VDD
-    result["settle_fall"] = need(values, f"{prefix}_sfall", where) - edge.rise_mid
-    result["settle_rise"] = need(values, f"{prefix}_srise", where) - edge.fall_mid
+    result["settle_fall"] = values.value(f"{prefix}_sfall") - edge.rise_mid
+    result["settle_rise"] = values.value(f"{prefix}_srise") - edge.fall_mid
     return result
 
 
@@ -476,25 +401,25 @@ def fixed_point(history):
 
 def table_point():
     """inv_1 into four inv_1 loads, with input ramps equal to its own output slews."""
-    slews = {corner: guess for corner, *_, guess in CORNERS}
-    history = {corner: [] for corner, *_ in CORNERS}
+    slews = {corner: guess for corner, (_, guess) in CORNERS.items()}
+    history = {corner: [] for corner in CORNERS}
     for number in range(1, PASSES + 1):
         jobs = []
-        for corner, section, temp, hold, _ in CORNERS:
+        for corner, (hold, _) in CORNERS.items():
             edge = schedule(slews[corner], hold)
             slews[corner] = (0.6 * edge.rise, 0.6 * edge.fall)
             name = f"table_point_{corner}_pass{number}"
-            jobs.append((name, reference_deck(corner, section, temp, edge)))
+            jobs.append((name, reference_deck(corner, edge)))
         started = time.monotonic()
-        values = run_all(jobs)
+        runs = run_decks(OUT / "runs", jobs, WORKERS)
         print(f"table point pass {number}: {len(jobs)} decks in {time.monotonic() - started:.0f} s",
               file=sys.stderr)
 
         worst = 0.0
-        for corner, *_ in CORNERS:
-            name = f"table_point_{corner}_pass{number}"
-            rise = need(values[name], "ref_tr", name)
-            fall = need(values[name], "ref_tf", name)
+        for corner in CORNERS:
+            data = runs[f"table_point_{corner}_pass{number}"].measurements()
+            rise = data.value("ref_tr")
+            fall = data.value("ref_tf")
             residual = max(abs(rise / slews[corner][0] - 1), abs(fall / slews[corner][1] - 1))
             worst = max(worst, residual)
             history[corner].append((*slews[corner], rise, fall))
@@ -510,22 +435,22 @@ def table_point():
             for corner, h in ((c, history[c][-1]) for c in history)}
 
 
-def candidate_result(data, index, name, edge, ss_edge):
+def candidate_result(data, index, edge, ss_edge):
     prefix = f"k{index}"
     row = {}
     for arc in ARCS:
-        row[arc] = edge_result(data, f"{prefix}_{arc}", edge, name)
+        row[arc] = edge_result(data, f"{prefix}_{arc}", edge)
         if not row[arc]["settled"]:
             raise StudyError(f"output of arc {arc} did not settle within its hold")
         if ss_edge is not None:
-            point = edge_result(data, f"{prefix}s_{arc}", ss_edge, name)
+            point = edge_result(data, f"{prefix}s_{arc}", ss_edge)
             if not point["settled"]:
                 raise StudyError(f"output of arc {arc} on the ss ramps did not settle")
             row[arc]["ss_point"] = point
     for state in ("01", "10", "00", "11"):
-        row[f"leak{state}"] = need(data, f"{prefix}_lk{state}", name)
+        row[f"leak{state}"] = data.value(f"{prefix}_lk{state}")
     for pin in ("a", "b"):
-        charge = need(data, f"{prefix}_q{pin}r", name) - need(data, f"{prefix}_q{pin}f", name)
+        charge = data.value(f"{prefix}_q{pin}r") - data.value(f"{prefix}_q{pin}f")
         row[f"cin_{pin}"] = charge / (2 * VDD)
     return row
 
@@ -533,38 +458,37 @@ def candidate_result(data, index, name, edge, ss_edge):
 def sweep_study(slews):
     edges = {}
     jobs, decks = [], []
-    for corner, section, temp, hold, _ in CORNERS:
+    for corner, (hold, _) in CORNERS.items():
         own = slews[corner]["rise"], slews[corner]["fall"]
         ss_edge = None
         if corner in SKEW:
-            hold = max(hold, dict((c[0], c[3]) for c in CORNERS)[SLOW])
+            hold = max(hold, CORNERS[SLOW][0])
             ss_edge = schedule((slews[SLOW]["rise"], slews[SLOW]["fall"]), hold)
         edges[corner] = schedule(own, hold)
         for length in NFET_L:
             members = [i for i, size in enumerate(CANDIDATES) if size[1] == length]
             name = f"{corner}_l{length:g}".replace(".", "p")
-            jobs.append((name, sweep_deck(name, corner, section, temp, members,
-                                          edges[corner], ss_edge)))
+            jobs.append((name, sweep_deck(corner, members, edges[corner], ss_edge)))
             decks.append((name, corner, members, ss_edge))
 
     started = time.monotonic()
-    values = run_all(jobs)
+    runs = run_decks(OUT / "runs", jobs, WORKERS)
     print(f"sweep: {len(jobs)} decks in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
-    results = {corner: [None] * len(CANDIDATES) for corner, *_ in CORNERS}
+    results = {corner: [None] * len(CANDIDATES) for corner in CORNERS}
     reference = {}
     failures = []
     for name, corner, members, ss_edge in decks:
-        data = values[name]
+        data = runs[name].measurements()
         edge = edges[corner]
-        ref = edge_result(data, "ref", edge, name)
+        ref = edge_result(data, "ref", edge)
         if ss_edge is not None:
-            ref["ss_point"] = edge_result(data, "sref", ss_edge, name)
+            ref["ss_point"] = edge_result(data, "sref", ss_edge)
         reference.setdefault(corner, ref)
         for index in members:
             try:
-                row = candidate_result(data, index, name, edge, ss_edge)
-            except StudyError as error:
+                row = candidate_result(data, index, edge, ss_edge)
+            except BenchError as error:
                 failures.append(f"{corner} {tag(CANDIDATES[index])}: {error}")
                 continue
             results[corner][index] = row
@@ -573,22 +497,22 @@ def sweep_study(slews):
 
 def vtc_study():
     jobs, plan = [], []
-    for corner, section, temp, *_ in CORNERS:
+    for corner in CORNERS:
         for size in CONTENDERS:
             wn, ln, wp = size
             name = f"vtc_{corner}_n{wn:g}_{ln:g}_p{wp:g}".replace(".", "p")
-            jobs.append((name, vtc_deck(name, corner, section, temp, size)))
+            jobs.append((name, vtc_deck(name, corner, size)))
             plan.append((name, corner, size))
     started = time.monotonic()
-    run_all(jobs)
+    runs = run_decks(OUT / "runs", jobs, WORKERS)
     print(f"transfer curves: {len(jobs)} decks in {time.monotonic() - started:.0f} s",
           file=sys.stderr)
 
     curves = {}
     for name, corner, size in plan:
-        log = (OUT / f"{name}.log").read_text(errors="replace")
-        fallbacks = log.count("Transient op started")
-        vin, outputs = read_vtc(OUT / f"{name}.txt", 3)
+        run = runs[name]
+        fallbacks = (run.log + run.errors).count("Transient op started")
+        vin, outputs = read_vtc(run.file(f"{name}.txt"), 3)
         figures = [vtc_figures(vin, output) for output in outputs]
         if None in figures:
             raise StudyError(f"no VM or unity-gain points in {name}")
@@ -600,21 +524,20 @@ def vtc_study():
 def sharp_study(slews):
     """Both input ramps as fast as the faster inv_1 edge at the corner."""
     jobs, edges = [], {}
-    for corner, section, temp, hold, _ in CORNERS:
+    for corner, (hold, _) in CORNERS.items():
         fast = min(slews[corner]["rise"], slews[corner]["fall"])
         edges[corner] = schedule((fast, fast), hold)
-        jobs.append((f"sharp_{corner}", sharp_deck(corner, section, temp, edges[corner])))
+        jobs.append((f"sharp_{corner}", sharp_deck(corner, edges[corner])))
     started = time.monotonic()
-    values = run_all(jobs)
+    runs = run_decks(OUT / "runs", jobs, WORKERS)
     print(f"fast ramps: {len(jobs)} decks in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
     sharp = {}
-    for corner, *_ in CORNERS:
-        name = f"sharp_{corner}"
-        data, edge = values[name], edges[corner]
-        sharp[corner] = {"ref": edge_result(data, "ref", edge, name), "slew": 0.6 * edge.rise}
+    for corner in CORNERS:
+        data, edge = runs[f"sharp_{corner}"].measurements(), edges[corner]
+        sharp[corner] = {"ref": edge_result(data, "ref", edge), "slew": 0.6 * edge.rise}
         for index, size in enumerate(CONTENDERS):
-            sharp[corner][size] = {arc: edge_result(data, f"c{index}_{arc}", edge, name)
+            sharp[corner][size] = {arc: edge_result(data, f"c{index}_{arc}", edge)
                                    for arc in ARCS}
     return sharp
 
@@ -626,27 +549,27 @@ def deck_name(corner, size):
 
 def mismatch_study(edges):
     jobs, plan = [], []
-    for corner, section, temp in MC_CORNERS:
+    for corner in MC_CORNERS:
         for size in (CONTENDERS[:3] if corner == SLOW else [CHOSEN]):
             edge = edges[corner]
             name = deck_name(corner, size)
-            jobs.append((name, mismatch_deck(name, corner, section, temp, size, edge)))
+            jobs.append((name, mismatch_deck(corner, size, edge)))
             plan.append((name, corner, size, edge))
 
     started = time.monotonic()
-    values = run_all(jobs)
+    runs = run_decks(OUT / "runs", jobs, WORKERS)
     print(f"mismatch: {len(jobs)} decks in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
     mismatch, failures = {}, []
     for name, corner, size, edge in plan:
-        data = values[name]
+        data = runs[name].measurements()
         samples = []
         for index in range(MC_SAMPLES):
             sample = {}
             for arc in ARCS:
                 try:
-                    sample[arc] = edge_result(data, f"m{index}_{arc}", edge, name)
-                except StudyError as error:
+                    sample[arc] = edge_result(data, f"m{index}_{arc}", edge)
+                except BenchError as error:
                     failures.append(f"{name} copy {index} arc {arc}: {error}")
                     sample[arc] = None
                     continue
@@ -659,16 +582,6 @@ def mismatch_study(edges):
 
 # reports
 
-def table(title, head, rows):
-    rows = [list(row) + [""] * (len(head) - len(row)) for row in rows]
-    widths = [max(len(str(x)) for x in column) for column in zip(head, *rows)]
-    print(f"\n{title}")
-    print("  ".join(str(h).ljust(w) for h, w in zip(head, widths)).rstrip())
-    print("  ".join("-" * w for w in widths))
-    for row in rows:
-        print("  ".join(str(x).ljust(w) for x, w in zip(row, widths)).rstrip())
-
-
 def write_csv(results):
     path = OUT / "candidates.csv"
     delays = ["tphl", "tplh", "tf", "tr", "settle_fall", "settle_rise"]
@@ -679,7 +592,7 @@ def write_csv(results):
         head += [f"{arc}_{key}" for arc in ARCS for key in delays]
         head += [f"{arc}_ss_point_{key}" for arc in ARCS for key in ("tphl", "tplh")]
         writer.writerow(head + leaks)
-        for corner, *_ in CORNERS:
+        for corner in CORNERS:
             for size, row in zip(CANDIDATES, results[corner]):
                 line = [corner, *size, sites(size[1])]
                 if row is None:
@@ -719,7 +632,7 @@ def worst_delay(row):
 
 def report(slews, results, reference, curves, sharp, mismatch):
     rows = []
-    for corner, *_ in CORNERS:
+    for corner in CORNERS:
         ref = reference[corner]
         rows.append([corner, eng(slews[corner]["rise"]), eng(slews[corner]["fall"]),
                      f"{slews[corner]['residual'] * 100:.1f}%", eng(ref["tphl"]), eng(ref["tplh"]),
@@ -734,7 +647,7 @@ def report(slews, results, reference, curves, sharp, mismatch):
         if (size[0], size[2]) not in SHOWN and size not in CONTENDERS:
             continue
         ratios = skew_ratios(results, index)
-        corners = [results[corner][index] for corner, *_ in CORNERS]
+        corners = [results[corner][index] for corner in CORNERS]
         sigma_n, sigma_p = sigma_vt(size)
         row = [f"{size[0]:g}", f"{size[1]:g}", f"{size[2]:g}", sites(size[1])]
         if ratios is None or any(r is None for r in corners):
@@ -759,7 +672,7 @@ def report(slews, results, reference, curves, sharp, mismatch):
            "sVt n/p mV", "ff leak max", "tt Cin A B"], rows)
 
     rows = []
-    for corner, *_ in CORNERS:
+    for corner in CORNERS:
         done = [row for row in results[corner] if row is not None]
         fall = [row["b"]["tphl"] / row["a"]["tphl"] for row in done]
         rise = [row["b"]["tplh"] / row["a"]["tplh"] for row in done]
@@ -780,7 +693,7 @@ def report(slews, results, reference, curves, sharp, mismatch):
 
     index = CANDIDATES.index(CHOSEN)
     rows = []
-    for corner, *_ in CORNERS:
+    for corner in CORNERS:
         r, ref = results[corner][index], reference[corner]
         if r is None:
             rows.append([corner, "failed"])
@@ -799,7 +712,7 @@ def report(slews, results, reference, curves, sharp, mismatch):
            "settle"], rows)
 
     rows = []
-    for corner, *_ in CORNERS:
+    for corner in CORNERS:
         r = results[corner][index]
         if r is None:
             continue
@@ -810,7 +723,7 @@ def report(slews, results, reference, curves, sharp, mismatch):
 
     rows = []
     for size in CONTENDERS:
-        for corner, *_ in CORNERS:
+        for corner in CORNERS:
             ref, row = sharp[corner]["ref"], sharp[corner][size]
             rows.append([tag(size), corner, eng(sharp[corner]["slew"]),
                          eng(row["a"]["tphl"]), eng(row["b"]["tphl"]), eng(row["ab"]["tphl"]),
@@ -883,13 +796,8 @@ def report(slews, results, reference, curves, sharp, mismatch):
 
 
 def main():
-    if not MODELS.is_file():
-        raise StudyError(f"kit models not found at {MODELS}")
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice not found on PATH")
+    preflight()
     OUT.mkdir(parents=True, exist_ok=True)
-    # ngspice runs two OpenMP threads per process unless told otherwise.
-    (OUT / ".spiceinit").write_text("set num_threads=1\n")
 
     started = time.monotonic()
     slews = table_point()
@@ -910,6 +818,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except StudyError as error:
+    except BenchError as error:
         print(f"nand2_1 sizing: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,36 +1,21 @@
 #!/usr/bin/env python3
 """Schematic sizing study of alrow__tiehi_1 and alrow__tielo_1 at 0.5 V over the five corners."""
 
-import concurrent.futures
 import csv
-import os
-import re
-import shutil
 import statistics
-import subprocess
 import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bench import SPEC, VDD, BenchError, deck_head, eng, preflight, run_decks, table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "sizing" / "tie"
-if "PDK_ROOT" not in os.environ:
-    sys.exit("PDK_ROOT is not set: it must name the folder of the sky130A kit")
-PDK_ROOT = Path(os.environ["PDK_ROOT"])
-PDK = os.environ.get("PDK", "sky130A")
-MODELS = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
-
-VDD = 0.5
-OPTIONS = ".option gmin=1e-18 abstol=1e-16 chgtol=1e-19 vntol=1e-7 reltol=1e-4 method=gear"
 WORKERS = 2
 
-CORNERS = [
-    ("tt_025C_0v50", "tt", 25),
-    ("ss_n40C_0v50", "ss", -40),
-    ("ff_085C_0v50", "ff", 85),
-    ("sf_n40C_0v50", "sf", -40),
-    ("fs_n40C_0v50", "fs", -40),
-]
+CORNERS = SPEC
 
 NFET_W = (0.42, 0.65)
 NFET_L = (0.15, 0.5, 1.0)
@@ -55,36 +40,14 @@ STOP = 100.0
 
 MC_SAMPLES = 100
 MC_SEED = 7307
-MC_CORNERS = [
-    ("ss_n40C_0v50", "ss_mm", -40),
-    ("ff_085C_0v50", "ff_mm", 85),
-]
+MC_CORNERS = ["ss_n40C_0v50", "ff_085C_0v50"]
 
 CONTACTED = 0.29
-
-LINE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
-FATAL = re.compile(r"fatal|timestep too small|singular matrix|no convergence",
-                   re.IGNORECASE)
-
-
-class StudyError(Exception):
-    pass
 
 
 def tag(size):
     wn, ln, wp = size
     return f"n{wn:g}/{ln:g} p{wp:g}/{PFET_L:g}"
-
-
-def eng(value, unit="s"):
-    if value is None:
-        return "--"
-    scale = [(1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")]
-    prefix, factor = "", 1.0
-    for step, name in scale:
-        if abs(value) >= step * 0.9995:
-            prefix, factor = name, step
-    return f"{value / factor:.3g} {prefix}{unit}"
 
 
 # Each tie is described by its output device and its holder. The correct
@@ -122,18 +85,10 @@ def distance(kind, value):
 
 # decks
 
-def header(title, section, temp, seed=None):
+def header(title, corner, mismatch=False, seed=None):
     wn, ln, wp = INV
-    lines = [
-        f"* {title}",
-        f".lib {MODELS} {section}",
-        OPTIONS,
-        ".option klu",
-    ]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
+    lines = deck_head(title, corner, mismatch, seed)
     lines += [
-        f".temp {temp}",
         "",
         ".subckt inv a y vpwr vgnd",
         f"XN y a vgnd vgnd sky130_fd_pr__nfet_01v8_lvt W={wn} L={ln} " + junction(wn),
@@ -222,8 +177,8 @@ def transient():
     return f"tran 1e-8 {1.002 * STOP:.6e} 0 {STOP / 500:g}"
 
 
-def nominal_deck(corner, section, temp):
-    lines = header(f"alrow__tiehi_1 and alrow__tielo_1 sizing, {corner}", section, temp)
+def nominal_deck(corner):
+    lines = header(f"alrow__tiehi_1 and alrow__tielo_1 sizing, {corner}", corner)
     head, control, initial = ["op"], [], []
     for kind in TIES:
         for index, size in enumerate(CANDIDATES):
@@ -237,9 +192,9 @@ def nominal_deck(corner, section, temp):
     return "\n".join(lines)
 
 
-def mismatch_deck(corner, section, temp, kind):
+def mismatch_deck(corner, kind):
     size = CHOSEN[kind]
-    lines = header(f"{TIES[kind]['cell']} mismatch, {corner}, {tag(size)}", section, temp,
+    lines = header(f"{TIES[kind]['cell']} mismatch, {corner}, {tag(size)}", corner, mismatch=True,
                    seed=MC_SEED)
     head, control, initial = ["op"], [], []
     worst_start = start_states(kind)[3:]
@@ -252,51 +207,10 @@ def mismatch_deck(corner, section, temp, kind):
     return "\n".join(lines)
 
 
-# running
-
-def run_deck(name, text):
-    deck = OUT / f"{name}.sp"
-    log = OUT / f"{name}.log"
-    errors = OUT / f"{name}.err"
-    deck.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-
-    # The model warnings on stderr are kept apart, because in one file they
-    # broke printed values in the middle of a line.
-    with open(log, "w") as handle, open(errors, "w") as warnings:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=OUT, env=environment,
-                                stdout=handle, stderr=warnings)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    for path in (errors, log):
-        for line in path.read_text(errors="replace").splitlines():
-            if FATAL.search(line):
-                raise StudyError(f"ngspice reported '{line.strip()}' on {deck}, see {path}")
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
-
-
-def run_all(jobs):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run_deck, name, text) for name, text in jobs}
-        return {name: future.result() for name, future in futures.items()}
-
-
-def need(values, key, where):
-    if key not in values:
-        raise StudyError(f"measurement {key} missing in {where}")
-    return values[key]
-
-
 # measurements
 
-def static_result(values, prefix, where):
-    return {key: need(values, f"{prefix}_{key}", where)
-            for key in ("nl_v", "nl_inner", "nl_i", "ld_v", "hd_i")}
+def static_result(values, prefix):
+    return {key: values.value(f"{prefix}_{key}") for key in ("nl_v", "nl_inner", "nl_i", "ld_v", "hd_i")}
 
 
 def power_up_result(kind, values, prefix, states, ramps, where, failures):
@@ -311,8 +225,8 @@ def power_up_result(kind, values, prefix, states, ramps, where, failures):
     entries += [(f"{prefix}_r{number}", RAMP_START, {"ramp": RAMPS[number], "number": number})
                 for number in ramps]
     for name, origin, entry in entries:
-        entry["end"] = need(values, f"{name}_end", where)
-        entry["worst"] = need(values, f"{name}_worst", where)
+        entry["end"] = values.value(f"{name}_end")
+        entry["worst"] = values.value(f"{name}_worst")
         settle = values.get(f"{name}_settle")
         left = not in_band(kind, entry["worst"])
         if settle is None and left:
@@ -320,7 +234,7 @@ def power_up_result(kind, values, prefix, states, ramps, where, failures):
         else:
             entry["settle"] = 0.0 if settle is None else settle - origin
         if "ramp" in entry:
-            entry["inner_extreme"] = need(values, f"{name}_inner", where)
+            entry["inner_extreme"] = values.value(f"{name}_inner")
         entry["ok"] = in_band(kind, entry["end"]) and entry["settle"] is not None
         if not entry["ok"]:
             start = (f"the {eng(entry['ramp'])} supply ramp" if "ramp" in entry else
@@ -336,20 +250,19 @@ def power_up_result(kind, values, prefix, states, ramps, where, failures):
 # studies
 
 def nominal_study():
-    jobs = [(f"nominal_{corner}", nominal_deck(corner, section, temp))
-            for corner, section, temp in CORNERS]
+    jobs = [(f"nominal_{corner}", nominal_deck(corner)) for corner in CORNERS]
     started = time.monotonic()
-    values = run_all(jobs)
+    runs = run_decks(OUT / "runs", jobs, WORKERS)
     print(f"nominal: {len(jobs)} decks in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
     results, failures = {}, []
-    for corner, *_ in CORNERS:
+    for corner in CORNERS:
         name = f"nominal_{corner}"
-        data = values[name]
+        data = runs[name].measurements()
         for kind in TIES:
             for index, size in enumerate(CANDIDATES):
                 prefix = f"{kind}{index}"
-                row = static_result(data, prefix, name)
+                row = static_result(data, prefix)
                 row.update(power_up_result(kind, data, prefix, start_states(kind),
                                            range(len(RAMPS)), name, failures))
                 results[corner, kind, size] = row
@@ -357,21 +270,20 @@ def nominal_study():
 
 
 def mismatch_study():
-    jobs = [(f"mc_{corner}_{kind}", mismatch_deck(corner, section, temp, kind))
-            for corner, section, temp in MC_CORNERS for kind in TIES]
+    jobs = [(f"mc_{corner}_{kind}", mismatch_deck(corner, kind)) for corner in MC_CORNERS for kind in TIES]
     started = time.monotonic()
-    values = run_all(jobs)
+    runs = run_decks(OUT / "runs", jobs, WORKERS)
     print(f"mismatch: {len(jobs)} decks in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
     mismatch, failures = {}, []
-    for corner, *_ in MC_CORNERS:
+    for corner in MC_CORNERS:
         for kind in TIES:
             name = f"mc_{corner}_{kind}"
-            data = values[name]
+            data = runs[name].measurements()
             samples = []
             for index in range(MC_SAMPLES):
                 prefix = f"m{index}"
-                sample = static_result(data, prefix, name)
+                sample = static_result(data, prefix)
                 sample.update(power_up_result(kind, data, prefix, start_states(kind)[3:], [1],
                                               name, failures))
                 samples.append(sample)
@@ -380,16 +292,6 @@ def mismatch_study():
 
 
 # reports
-
-def table(title, head, rows):
-    rows = [list(row) + [""] * (len(head) - len(row)) for row in rows]
-    widths = [max(len(str(x)) for x in column) for column in zip(head, *rows)]
-    print(f"\n{title}")
-    print("  ".join(str(h).ljust(w) for h, w in zip(head, widths)).rstrip())
-    print("  ".join("-" * w for w in widths))
-    for row in rows:
-        print("  ".join(str(x).ljust(w) for x, w in zip(row, widths)).rstrip())
-
 
 def volts(value):
     """A distance from the rail, in the unit that shows it."""
@@ -429,8 +331,8 @@ def report(results, mismatch):
         cell, out, inner = TIES[kind]["cell"], TIES[kind]["out"], TIES[kind]["inner"]
         rows = []
         for size in CANDIDATES:
-            per = [results[corner, kind, size] for corner, *_ in CORNERS]
-            drives = {corner: results[corner, kind, size]["hd_i"] for corner, *_ in CORNERS}
+            per = [results[corner, kind, size] for corner in CORNERS]
+            drives = {corner: results[corner, kind, size]["hd_i"] for corner in CORNERS}
             weakest = min(drives, key=drives.get)
             runs = [entry for r in per for entry in r["starts"] + list(r["ramps"].values())]
             starts = [slowest(r["starts"]) for r in per]
@@ -454,7 +356,7 @@ def report(results, mismatch):
 
         size = CHOSEN[kind]
         rows = []
-        for corner, *_ in CORNERS:
+        for corner in CORNERS:
             r = results[corner, kind, size]
             rows.append([corner, volts(distance(kind, r["nl_v"])), volts(distance(kind, r["ld_v"])),
                          volts(r["nl_inner"]) if kind == "hi" else volts(VDD - r["nl_inner"]),
@@ -465,7 +367,7 @@ def report(results, mismatch):
                "supply current"], rows)
 
         rows = []
-        for corner, *_ in CORNERS:
+        for corner in CORNERS:
             r = results[corner, kind, size]
             line = [corner]
             for entry in r["starts"][1:]:
@@ -520,13 +422,8 @@ def report(results, mismatch):
 
 
 def main():
-    if not MODELS.is_file():
-        raise StudyError(f"kit models not found at {MODELS}")
-    if shutil.which("ngspice") is None:
-        raise StudyError("ngspice not found on PATH")
+    preflight()
     OUT.mkdir(parents=True, exist_ok=True)
-    # ngspice runs two OpenMP threads per process unless told otherwise.
-    (OUT / ".spiceinit").write_text("set num_threads=1\n")
 
     started = time.monotonic()
     results, failures = nominal_study()
@@ -538,12 +435,12 @@ def main():
 
     failures += mismatch_failures
     if failures:
-        raise StudyError(f"{len(failures)} failing cases:\n  " + "\n  ".join(failures))
+        raise BenchError(f"{len(failures)} failing cases:\n  " + "\n  ".join(failures))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except StudyError as error:
+    except BenchError as error:
         print(f"tie sizing: {error}", file=sys.stderr)
         sys.exit(1)
