@@ -252,17 +252,32 @@ def index_of(group, template, name):
     return values
 
 
-def read_table(parent, name, templates):
+# Variables a template may give each axis
+DELAY_AXES = (("input_net_transition", "input_transition_time"), ("total_output_net_capacitance",))
+CONSTRAINT_AXES = (("constrained_pin_transition",), ("related_pin_transition",))
+SLEW_AXIS = (("input_net_transition", "input_transition_time"),)
+PULSE_AXIS = (("related_pin_transition",),)
+
+
+def table_template(group, templates, axes):
+    if not group.args:
+        return None
+    template = templates.get(group.args[0])
+    if template is None:
+        group.fail(f"template {group.args[0]} is not defined in the library")
+    variables = tuple(template.attributes.get(f"variable_{k}") for k in (1, 2, 3))
+    wanted = tuple(axes) + (None,) * (3 - len(axes))
+    if not all(variable in allowed if allowed else variable is None
+               for variable, allowed in zip(variables, wanted)):
+        given = tuple(v for v in variables if v is not None)
+        group.fail(f"template {group.args[0]} has variables {given}, and only "
+                   f"{' then '.join(' or '.join(allowed) for allowed in axes)} are handled here")
+    return template
+
+
+def read_table(parent, name, templates, axes=DELAY_AXES):
     group = parent.child(name)
-    template = None
-    if group.args:
-        template = templates.get(group.args[0])
-        if template is None:
-            group.fail(f"template {group.args[0]} is not defined in the library")
-        variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
-        if variables != ("input_net_transition", "total_output_net_capacitance"):
-            group.fail(f"template {group.args[0]} has variables {variables}, and only input_net_transition "
-                       "then total_output_net_capacitance are handled")
+    template = table_template(group, templates, axes)
     slews = index_of(group, template, "index_1")
     loads = index_of(group, template, "index_2")
     rows = group.complex.get("values")
@@ -280,6 +295,37 @@ def read_table(parent, name, templates):
     return Table(slews, loads, values, group)
 
 
+@dataclass
+class Curve:
+    slews: list
+    values: list
+    group: Group
+
+    def at(self, slew):
+        index = position(self.slews, slew)
+        if index is None:
+            self.group.fail(f"{exact(slew)} is not a point of this table")
+        return self.values[index]
+
+
+def read_curve(parent, name, templates, axes):
+    """A table over one variable, such as a pin's energy over its own slew."""
+    group = parent.child(name)
+    template = table_template(group, templates, axes)
+    if group.complex.get("index_2") or (template and template.complex.get("index_2")):
+        group.fail("index_2 given for a table over one variable")
+    slews = index_of(group, template, "index_1")
+    rows = group.complex.get("values")
+    if not rows:
+        group.fail("no values")
+    if len(rows[-1]) != 1:
+        group.fail(f"values has {len(rows[-1])} rows where a table over one variable has one")
+    values = numbers(group, rows[-1][0], "values")
+    if len(values) != len(slews):
+        group.fail(f"values has {len(values)} entries for {len(slews)} slews")
+    return Curve(slews, values, group)
+
+
 # Points of the tables
 
 def nearest(values, target):
@@ -287,16 +333,24 @@ def nearest(values, target):
     return min(values, key=lambda v: (abs(math.log(v / target)), v))
 
 
+def spread(values):
+    """The smallest, the middle (nearest the geometric mean of the ends) and the largest value."""
+    low, high = min(values), max(values)
+    return [low, nearest(values, math.sqrt(low * high)), high]
+
+
+def distinct(values):
+    chosen = []
+    for value in values:
+        if value not in chosen:
+            chosen.append(value)
+    return chosen
+
+
 def points(slews, loads, load_scale):
     """(slew, load) table points: the smallest, middle and largest slew with loads near 1, 4 and 16 fF."""
-    low, high = min(slews), max(slews)
-    middle = nearest(slews, math.sqrt(low * high))
-    chosen = []
-    for slew, target in zip((low, middle, high), LOAD_TARGETS):
-        pair = (slew, nearest(loads, target / load_scale))
-        if pair not in chosen:
-            chosen.append(pair)
-    return chosen
+    targets = [target / load_scale for target in LOAD_TARGETS]
+    return distinct((slew, nearest(loads, target)) for slew, target in zip(spread(slews), targets))
 
 
 # Boolean functions
@@ -304,8 +358,10 @@ def points(slews, loads, load_scale):
 class Expression:
     """Liberty function text: ! and ' invert, ^ before & (or * or a space) before | (or +)."""
 
-    def __init__(self, text, pins, group):
+    def __init__(self, text, pins, group, attribute="function", what="an input pin"):
         self.text = text
+        self.attribute = attribute
+        self.what = what
         self.group = group
         self.tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()]|\S", text)
         self.pins = pins
@@ -315,7 +371,7 @@ class Expression:
             self.fail()
 
     def fail(self):
-        self.group.fail(f"function {self.text!r} cannot be read")
+        self.group.fail(f"{self.attribute} {self.text!r} cannot be read")
 
     def peek(self):
         return self.tokens[self.index] if self.index < len(self.tokens) else None
@@ -363,7 +419,7 @@ class Expression:
         elif token in self.pins:
             node = ("pin", token)
         else:
-            self.group.fail(f"function {self.text!r} names {token!r}, which is not an input pin")
+            self.group.fail(f"{self.attribute} {self.text!r} names {token!r}, which is not {self.what}")
         while self.peek() == "'":
             self.take()
             node = ("not", [node])
@@ -396,6 +452,17 @@ class Arc:
 
 
 @dataclass
+class Flop:
+    state: tuple
+    clock: str
+    data: list
+    next_state: Expression
+    constraints: list
+    pulse: tuple
+    energy: list
+
+
+@dataclass
 class LibertyCell:
     corner: str
     units: Units
@@ -406,6 +473,7 @@ class LibertyCell:
     arcs: list
     leakage: list
     cell_leakage: float
+    flop: Flop = None
 
 
 def liberty_cells(path):
@@ -426,9 +494,9 @@ def liberty_cells(path):
 
 
 def liberty_cell(group, corner, units, templates):
-    for kind in ("ff", "latch", "ff_bank", "latch_bank", "statetable"):
+    for kind in ("latch", "ff_bank", "latch_bank", "statetable"):
         if group.children(kind):
-            group.fail(f"has a {kind} group, and sequential cells are not handled by this generator yet")
+            group.fail(f"has a {kind} group, and the ff group is the only sequential group this generator handles")
     pins = group.children("pin")
     inputs, outputs, capacitance, functions, arcs = [], [], {}, {}, []
     for pin in pins:
@@ -442,34 +510,125 @@ def liberty_cell(group, corner, units, templates):
             outputs.append(name)
         else:
             pin.fail(f"direction {direction} is not handled")
+
+    flop = None
+    if group.children("ff"):
+        flop = read_flop(group, group.child("ff"), inputs, templates)
+    else:
+        for pin in pins:
+            if pin.attributes.get("clock") == "true":
+                pin.fail("is a clock (clock : true), and the cell has no ff group")
+            for timing in pin.children("timing"):
+                timing_type = timing.attributes.get("timing_type", "combinational")
+                if timing_type != "combinational":
+                    timing.fail(f"timing_type {timing_type} on a cell without an ff group is not handled "
+                                "by this generator")
+
     for pin in pins:
         name = pin.args[0]
         if name not in outputs:
             continue
-        functions[name] = Expression(pin.attribute("function"), inputs, pin)
+        if flop:
+            functions[name] = Expression(pin.attribute("function"), flop.state, pin,
+                                         what="a state of the ff group")
+        else:
+            functions[name] = Expression(pin.attribute("function"), inputs, pin)
         power = {}
         for group_of_power in pin.children("internal_power"):
             for related in group_of_power.attribute("related_pin").split():
                 power[related] = group_of_power
+        timing_types = ("rising_edge",) if flop else ("combinational",)
         for timing in pin.children("timing"):
             timing_type = timing.attributes.get("timing_type", "combinational")
-            if timing_type != "combinational":
-                timing.fail(f"timing_type {timing_type} is not handled by this generator yet")
+            if timing_type not in timing_types:
+                kind = "a flop output" if flop else "a cell without an ff group"
+                timing.fail(f"timing_type {timing_type} on {kind} is not handled by this generator")
             for related in timing.attribute("related_pin").split():
                 if related not in inputs:
                     timing.fail(f"related_pin {related} is not an input pin")
+                if flop and related != flop.clock:
+                    timing.fail(f"related_pin {related} of a rising_edge arc is not the clock {flop.clock}")
                 if related not in power:
                     pin.fail(f"no internal_power group with related_pin {related}")
                 tables = {kind: read_table(timing, kind, templates)
                           for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
                 for kind in ("rise_power", "fall_power"):
                     tables[kind] = read_table(power[related], kind, templates)
-                arcs.append(Arc(related, name, timing.attributes.get("timing_sense", ""), tables))
+                sense = "rising_edge" if flop else timing.attributes.get("timing_sense", "")
+                arcs.append(Arc(related, name, sense, tables))
+        if flop and not any(arc.output == name for arc in arcs):
+            pin.fail(f"no rising_edge timing group related to the clock {flop.clock}")
+        if flop:
+            follows = [functions[name].value({flop.state[0]: bit, flop.state[1]: 1 - bit}) for bit in (0, 1)]
+            if follows not in ([0, 1], [1, 0]):
+                pin.fail(f"function {functions[name].text!r} neither follows nor inverts {flop.state[0]}")
+
     leakage = []
     for state in group.children("leakage_power"):
         leakage.append((state.attributes.get("when", ""), state.number("value") * units.leakage))
     cell_leakage = group.number("cell_leakage_power") * units.leakage
-    return LibertyCell(corner, units, inputs, capacitance, outputs, functions, arcs, leakage, cell_leakage)
+    return LibertyCell(corner, units, inputs, capacitance, outputs, functions, arcs, leakage, cell_leakage, flop)
+
+
+def read_flop(cell, ff, inputs, templates):
+    if len(ff.args) != 2:
+        ff.fail("ff group without its two state names")
+    for name in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+        if name in ff.attributes:
+            ff.fail(f"has {name}, and only a flop without clear or preset is handled")
+    clock = ff.attribute("clocked_on")
+    if clock not in inputs:
+        ff.fail(f"clocked_on {clock!r} is not an input pin, and only a flop on the rising edge of an "
+                "input pin is handled")
+    data = [name for name in inputs if name != clock]
+    next_state = Expression(ff.attribute("next_state"), data, ff, "next_state", "an input pin other than the clock")
+    pins = {pin.args[0]: pin for pin in cell.children("pin")}
+    if pins[clock].attributes.get("clock") != "true":
+        pins[clock].fail("is the clocked_on pin of the ff group, and has no clock : true")
+
+    allowed = {clock: ("min_pulse_width",)}
+    for name in data:
+        allowed[name] = ("setup_rising", "hold_rising")
+        if pins[name].attributes.get("clock") == "true":
+            pins[name].fail(f"is a clock (clock : true), and the ff group is clocked on {clock}")
+    for name, kinds in allowed.items():
+        for timing in pins[name].children("timing"):
+            timing_type = timing.attributes.get("timing_type", "combinational")
+            if timing_type not in kinds:
+                timing.fail(f"timing_type {timing_type} on flop input {name} is not handled by this generator")
+
+    constraints = []
+    for name in data:
+        for kind in ("setup_rising", "hold_rising"):
+            timing = clock_timing(pins[name], kind, clock)
+            rise, fall = (read_table(timing, f"{edge}_constraint", templates, CONSTRAINT_AXES)
+                          for edge in ("rise", "fall"))
+            constraints.append((name, kind.split("_")[0], rise, fall))
+    timing = clock_timing(pins[clock], "min_pulse_width", clock)
+    pulse = (read_curve(timing, "rise_constraint", templates, PULSE_AXIS),
+             read_curve(timing, "fall_constraint", templates, PULSE_AXIS))
+
+    energy = []
+    for name in [clock] + data:
+        groups = pins[name].children("internal_power")
+        if not groups:
+            pins[name].fail("no internal_power group, which a flop input must have")
+        for power in groups:
+            rise, fall = (read_curve(power, f"{edge}_power", templates, SLEW_AXIS) for edge in ("rise", "fall"))
+            energy.append((name, power.attributes.get("when", ""), rise, fall))
+    return Flop(tuple(ff.args), clock, data, next_state, constraints, pulse, energy)
+
+
+def clock_timing(pin, kind, clock):
+    found = [t for t in pin.children("timing") if t.attributes.get("timing_type") == kind]
+    if not found:
+        pin.fail(f"no timing group with timing_type {kind}")
+    if len(found) > 1:
+        pin.fail(f"{len(found)} timing groups with timing_type {kind} where one is expected")
+    related = found[0].attribute("related_pin").split()
+    if related != [clock]:
+        found[0].fail(f"related_pin {' '.join(related)} of {kind} is not the clock {clock}")
+    return found[0]
 
 
 # LEF
@@ -753,7 +912,9 @@ def page(cell, size, lef_pins, devices, liberty, kit_rows, corners, summary):
     out = [HEADER, ""] + title(cell, "=")
     first = liberty[corners[0]] if liberty else None
 
-    if first:
+    if first and first.flop:
+        opening = f"The cell is a flop in which {flop_words(first)}, from the ff group of the Liberty."
+    elif first:
         functions = "; ".join(f"{name} = {first.functions[name].text}" for name in first.outputs)
         opening = f"The function is {functions}, from the Liberty."
     else:
@@ -766,7 +927,10 @@ def page(cell, size, lef_pins, devices, liberty, kit_rows, corners, summary):
         f"{figure(size.width * size.height)} um2. The size comes from the LEF and the devices from the "
         f"schematic. {sources}")
 
-    if first:
+    if first and first.flop:
+        out += title("Function", "-")
+        out += characteristic_table(first)
+    elif first:
         out += title("Function", "-")
         header = first.inputs + first.outputs
         rows = []
@@ -809,6 +973,10 @@ def page(cell, size, lef_pins, devices, liberty, kit_rows, corners, summary):
         out += paragraph("Its Liberty is not characterised yet, so this page has no timing view.")
     elif not liberty:
         out += paragraph("It has no signal pins, so it has no timing view.")
+    elif first.flop:
+        out += flop_timing_text(first.flop.clock, first.outputs)
+        for corner in corners:
+            out += timing_table(liberty[corner]) + flop_tables(liberty[corner])
     elif not first.arcs:
         out += paragraph("The cell has no timing arcs.")
     else:
@@ -837,7 +1005,8 @@ def page(cell, size, lef_pins, devices, liberty, kit_rows, corners, summary):
                 row.append(figure(values[0]) if values else "")
             rows.append(row)
         rows.append(["cell_leakage_power"] + [figure(liberty[c].cell_leakage) for c in corners])
-        out += paragraph("Leakage power from VPWR for each input state (the Liberty ``when``) and the "
+        states = f"state of the inputs and of {first.flop.state[0]}" if first.flop else "input state"
+        out += paragraph(f"Leakage power from VPWR for each {states} (the Liberty ``when``) and the "
                          "cell_leakage_power that the Liberty gives for the cell, in pW.")
         out += list_table("Leakage (pW)", ["state"] + corners, rows)
     else:
@@ -884,6 +1053,93 @@ def timing_table(cell):
     return title(cell.corner, "~") + list_table(f"Arcs at {cell.corner}", header, rows)
 
 
+def flop_words(cell):
+    flop = cell.flop
+    phrases = []
+    for output in cell.outputs:
+        inverted = cell.functions[output].value({flop.state[0]: 1, flop.state[1]: 0}) == 0
+        taken = f"the inverse of {flop.next_state.text}" if inverted else flop.next_state.text
+        phrases.append(f"{output} takes {taken}")
+    return f"{' and '.join(phrases)} at the rising edge of {flop.clock}"
+
+
+def characteristic_table(cell):
+    flop = cell.flop
+    header = [flop.clock] + flop.data + [f"{output} after" for output in cell.outputs]
+    rows = []
+    for count in range(2 ** len(flop.data)):
+        bits = [(count >> (len(flop.data) - 1 - k)) & 1 for k in range(len(flop.data))]
+        stored = flop.next_state.value(dict(zip(flop.data, bits)))
+        state = {flop.state[0]: stored, flop.state[1]: 1 - stored}
+        rows.append(["rising edge"] + [str(b) for b in bits]
+                    + [str(cell.functions[output].value(state)) for output in cell.outputs])
+    rows.append(["no rising edge"] + ["any"] * len(flop.data) + ["unchanged"] * len(cell.outputs))
+    return list_table("Characteristic table", header, rows)
+
+
+def flop_timing_text(clock, outputs):
+    arcs = " and ".join(f"{clock} to {output}" for output in outputs)
+    return (paragraph(
+        f"The {arcs} arc is given at three points of its own tables, so no figure is interpolated: "
+        f"the smallest {clock} slew with the table load nearest 1 fF, the middle slew (the table slew nearest the "
+        "geometric mean of the smallest and the largest) with the load nearest 4 fF, and the largest slew with "
+        "the load nearest 16 fF. Delays and transitions are in ns. Energy is the Liberty internal power of the "
+        "same point, in fJ per output transition, and it excludes the energy that charges the load.")
+        + paragraph(
+        "Setup and hold are given at three points of their tables: the smallest data slew with the smallest "
+        f"{clock} slew, the middle data slew with the middle {clock} slew (each the table slew nearest the "
+        "geometric mean of its smallest and largest), and the largest of each. The rising and falling columns "
+        "name the edge of the data pin.")
+        + paragraph(
+        f"The least {clock} high and low pulse widths are given at the {clock} slew of their table. Pin energy "
+        "is the Liberty internal power of an input pin at the smallest, middle and largest slew of its table, in "
+        "fJ per input transition, in the state of its ``when`` where it has one."))
+
+
+def flop_tables(cell):
+    units, flop = cell.units, cell.flop
+
+    def time(value):
+        return figure(value * units.time)
+
+    def slew(value):
+        return exact(value * units.time)
+
+    def energy(value):
+        return figure(value * units.energy)
+
+    rows = []
+    for pin, kind, rise, fall in flop.constraints:
+        for data_slew, clock_slew in distinct(zip(spread(rise.slews), spread(rise.loads))):
+            rows.append([f"{pin} {kind}", slew(data_slew), slew(clock_slew),
+                         time(rise.at(data_slew, clock_slew)), time(fall.at(data_slew, clock_slew))])
+    out = list_table(f"Setup and hold at {cell.corner}",
+                     ["constraint", "data slew (ns)", f"{flop.clock} slew (ns)", "data rising (ns)",
+                      "data falling (ns)"], rows)
+
+    high, low = flop.pulse
+    rows = [[slew(value), time(high.at(value)), time(low.at(value))] for value in high.slews]
+    out += list_table(f"Clock pulse widths at {cell.corner}",
+                      [f"{flop.clock} slew (ns)", "least high (ns)", "least low (ns)"], rows)
+
+    rows = []
+    for pin, when, rise, fall in flop.energy:
+        for value in distinct(spread(rise.slews)):
+            rows.append([pin, f"``{when}``" if when else "every state", slew(value),
+                         energy(rise.at(value)), energy(fall.at(value))])
+    out += list_table(f"Pin energy at {cell.corner}",
+                      ["pin", "state", "input slew (ns)", "rise energy (fJ)", "fall energy (fJ)"], rows)
+    return out
+
+
+def flop_shape(cell):
+    """The ff group in short, which every corner must give alike."""
+    flop = cell.flop
+    if flop is None:
+        return "no ff group"
+    return f"an ff ({', '.join(flop.state)}) group clocked on {flop.clock} with next_state {flop.next_state.text}"
+
+
 def build(lib_paths, lef_dir, cells_dir, kit_path):
     if not cells_dir.is_dir():
         raise DatasheetError(f"{cells_dir}: missing cell folder")
@@ -906,6 +1162,11 @@ def build(lib_paths, lef_dir, cells_dir, kit_path):
             lacking = [str(libraries[c][0]) for c in corners if c not in holding]
             raise DatasheetError(f"{', '.join(lacking)}: no cell ({cell}) group, which the other corners have")
         liberty = {c: libraries[c][1][cell] for c in holding}
+        shapes = {c: flop_shape(liberty[c]) for c in holding}
+        for corner in holding[1:]:
+            if shapes[corner] != shapes[holding[0]]:
+                raise DatasheetError(f"{libraries[corner][0]}: cell ({cell}) has {shapes[corner]}, and "
+                                     f"{libraries[holding[0]][0]} has {shapes[holding[0]]}")
         size, lef_pins = cell_size(cell, lef_dir)
         devices = read_devices(cell, cells_dir)
         rows = [r for r in kit if r["cell"] == cell]

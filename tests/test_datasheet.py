@@ -177,6 +177,201 @@ class Pages(Case):
         self.assertLess(page.index("Arcs at ss_n40C_0v50"), page.index("Arcs at tt_025C_0v50"))
 
 
+class Flops(Case):
+    def test_flop_page(self):
+        page = self.page("alrow__dfxtp_1")
+        self.assertIn("The cell is a flop in which Q takes D at the rising edge of CK, from the ff group of the "
+                      "Liberty.", prose(page))
+        self.assertNotIn("Truth table", page)
+        self.assertEqual(table(page, "Characteristic table"), [
+            ["CK", "D", "Q after"], ["rising edge", "0", "0"], ["rising edge", "1", "1"],
+            ["no rising edge", "any", "unchanged"]])
+        pins = table(page, "Pins")
+        self.assertEqual(row(pins, "CK"), ["CK", "input", "signal", "0.800 / 0.600"])
+        self.assertEqual(row(pins, "D"), ["D", "input", "signal", "0.300 / 0.500"])
+
+        # Q tables are 4 by 3 and the constraint tables 3 by 4, so a swapped index shows.
+        self.assertEqual(table(page, "Arcs at tt_025C_0v50")[1:], [
+            ["CK to Q, rising edge", "0.02", "1", "1.11", "2.11", "3.11", "4.11", "5.11", "6.11"],
+            ["CK to Q, rising edge", "0.2", "4", "1.32", "2.32", "3.32", "4.32", "5.32", "6.32"],
+            ["CK to Q, rising edge", "2", "16", "1.43", "2.43", "3.43", "4.43", "5.43", "6.43"],
+        ])
+        constraints = table(page, "Setup and hold at tt_025C_0v50")
+        self.assertEqual(constraints[0], ["constraint", "data slew (ns)", "CK slew (ns)", "data rising (ns)",
+                                          "data falling (ns)"])
+        self.assertEqual(constraints[1:], [
+            ["D setup", "0.01", "0.02", "0.700", "0.800"],
+            ["D setup", "0.1", "0.2", "0.712", "0.812"],
+            ["D setup", "1", "2", "0.723", "0.823"],
+            ["D hold", "0.01", "0.02", "-0.300", "0.400"],
+            ["D hold", "0.1", "0.2", "-0.312", "0.412"],
+            ["D hold", "1", "2", "-0.323", "0.423"],
+        ])
+        self.assertEqual(table(page, "Clock pulse widths at tt_025C_0v50"), [
+            ["CK slew (ns)", "least high (ns)", "least low (ns)"], ["0.02", "1.25", "1.35"]])
+        self.assertEqual(table(page, "Pin energy at tt_025C_0v50")[1:], [
+            ["CK", "every state", "0.02", "0.700", "1.10"],
+            ["CK", "every state", "0.2", "0.800", "1.20"],
+            ["CK", "every state", "2", "0.900", "1.30"],
+            ["D", "``!CK``", "0.01", "0.300", "0.500"],
+            ["D", "``!CK``", "0.1", "0.400", "0.600"],
+            ["D", "``!CK``", "1", "0.450", "0.650"],
+        ])
+        leakage = table(page, "Leakage (pW)")
+        self.assertEqual(len(leakage), 10)
+        self.assertEqual(row(leakage, "``CK&!D&!IQ``"), ["``CK&!D&!IQ``", "41.0"])
+        self.assertEqual(row(leakage, "``!CK&!D&IQ``"), ["``!CK&!D&IQ``", "44.0"])
+        self.assertEqual(row(leakage, "cell_leakage_power"), ["cell_leakage_power", "47.0"])
+
+    def test_inverting_output(self):
+        self.edit(self.lib, 'function : "IQ";', 'function : "IQN";')
+        page = self.page("alrow__dfxtp_1")
+        self.assertIn("Q takes the inverse of D at the rising edge of CK", prose(page))
+        self.assertEqual(table(page, "Characteristic table")[1:3], [["rising edge", "0", "1"],
+                                                                    ["rising edge", "1", "0"]])
+
+    def test_combinational_pages_ignore_the_flop(self):
+        self.assertNotIn("Setup and hold", self.page("alrow__inv_1"))
+
+
+class FlopFailures(Case):
+    def cut(self, pattern):
+        text = self.lib.read_text()
+        changed, count = re.subn(pattern, "", text, count=1, flags=re.S)
+        self.assertEqual(count, 1, pattern)
+        self.lib.write_text(changed)
+
+    def test_missing_ff_group_fails(self):
+        self.cut(r"\n    ff \(IQ, IQN\) \{.*?\n    \}")
+        self.fails("cell (alrow__dfxtp_1) > pin (CK)", "clock : true", "no ff group")
+
+    def test_missing_ff_group_without_a_clock_pin_fails(self):
+        self.cut(r"\n    ff \(IQ, IQN\) \{.*?\n    \}")
+        self.cut(r"\n      clock : true;")
+        self.fails("cell (alrow__dfxtp_1) > pin (CK) > timing ()",
+                   "timing_type min_pulse_width on a cell without an ff group")
+
+    def test_ff_without_clocked_on_fails(self):
+        self.cut(r'\n      clocked_on : "CK";')
+        self.fails("cell (alrow__dfxtp_1) > ff (IQ, IQN)", "no clocked_on attribute")
+
+    def test_ff_without_next_state_fails(self):
+        self.cut(r'\n      next_state : "D";')
+        self.fails("ff (IQ, IQN)", "no next_state attribute")
+
+    def test_falling_edge_clock_fails(self):
+        self.edit(self.lib, 'clocked_on : "CK";', 'clocked_on : "!CK";')
+        self.fails("ff (IQ, IQN)", "clocked_on '!CK' is not an input pin")
+
+    def test_next_state_of_the_clock_fails(self):
+        self.edit(self.lib, 'next_state : "D";', 'next_state : "D&CK";')
+        self.fails("ff (IQ, IQN)", "next_state 'D&CK' names 'CK', which is not an input pin other than the clock")
+
+    def test_clear_fails(self):
+        self.edit(self.lib, 'next_state : "D";', 'next_state : "D";\n      clear : "D";')
+        self.fails("ff (IQ, IQN)", "has clear")
+
+    def test_latch_fails(self):
+        self.edit(self.lib, "ff (IQ, IQN) {", "latch (IQ, IQN) {")
+        self.fails("cell (alrow__dfxtp_1)", "has a latch group")
+
+    def test_output_not_following_the_state_fails(self):
+        self.edit(self.lib, 'function : "IQ";', 'function : "IQ&IQN";')
+        self.fails("pin (Q)", "neither follows nor inverts IQ")
+
+    def test_output_of_an_input_fails(self):
+        self.edit(self.lib, 'function : "IQ";', 'function : "D";')
+        self.fails("pin (Q)", "'D', which is not a state of the ff group")
+
+    def test_missing_setup_group_fails(self):
+        self.cut(r'\n      timing \(\) \{\n        related_pin : "CK";\n        timing_type : setup_rising;.*?\n      \}')
+        self.fails("cell (alrow__dfxtp_1) > pin (D)", "no timing group with timing_type setup_rising")
+
+    def test_missing_setup_table_fails(self):
+        self.cut(r"\n        rise_constraint \(constraint_0\) \{\n          index_1 \(\"10, 100, 1000\"\);"
+                 r"\n          index_2 \(\"20, 60, 200, 2000\"\);\n          values \( \\\n            \"700.*?\n        \}")
+        self.fails("pin (D) > timing ()", "no rise_constraint group")
+
+    def test_missing_hold_table_fails(self):
+        self.cut(r"\n        fall_constraint \(constraint_0\) \{[^}]*\"400, 401.*?\n        \}")
+        self.fails("pin (D) > timing ()", "no fall_constraint group")
+
+    def test_second_setup_group_fails(self):
+        self.edit(self.lib, "timing_type : hold_rising;", "timing_type : setup_rising;")
+        self.fails("pin (D)", "2 timing groups with timing_type setup_rising")
+
+    def test_unhandled_constraint_fails(self):
+        self.edit(self.lib, "timing_type : hold_rising;", "timing_type : hold_falling;")
+        self.fails("pin (D) > timing ()", "timing_type hold_falling on flop input D is not handled")
+
+    def test_setup_related_to_data_fails(self):
+        text = self.lib.read_text()
+        at = text.index("timing_type : setup_rising;")
+        start = text.rindex('related_pin : "CK";', 0, at)
+        self.lib.write_text(text[:start] + 'related_pin : "D";' + text[start + len('related_pin : "CK";'):])
+        self.fails("pin (D)", "related_pin D of setup_rising is not the clock CK")
+
+    def test_swapped_constraint_variables_fail(self):
+        self.edit(self.lib, "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+                  "    variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;")
+        self.fails("pin (D)", "template constraint_0 has variables",
+                   "only constrained_pin_transition then related_pin_transition")
+
+    def test_missing_pulse_width_fails(self):
+        self.edit(self.lib, "timing_type : min_pulse_width;", "timing_type : minimum_period;")
+        self.fails("pin (CK) > timing ()", "timing_type minimum_period on flop input CK is not handled")
+
+    def test_missing_pulse_value_fails(self):
+        self.edit(self.lib, 'values ("1350");', 'values ("");')
+        self.fails("fall_constraint (pulse_0)", "other than numbers")
+
+    def test_pulse_table_with_two_slews_and_one_value_fails(self):
+        self.edit(self.lib, '          index_1 ("20");\n          values ("1250");',
+                  '          index_1 ("20, 60");\n          values ("1250");')
+        self.fails("rise_constraint (pulse_0)", "values has 1 entries for 2 slews")
+
+    def test_missing_data_pin_energy_fails(self):
+        self.cut(r'\n      internal_power \(\) \{\n        when : "!CK";.*?\n      \}')
+        self.fails("cell (alrow__dfxtp_1) > pin (D)", "no internal_power group")
+
+    def test_missing_clock_pin_energy_table_fails(self):
+        self.cut(r'\n        fall_power \(pin_energy_0\) \{.*?\n        \}')
+        self.fails("pin (CK) > internal_power ()", "no fall_power group")
+
+    def test_missing_clock_to_q_arc_fails(self):
+        self.cut(r'\n      timing \(\) \{\n        related_pin : "CK";\n        timing_sense : non_unate;.*?\n      \}')
+        self.fails("pin (Q)", "no rising_edge timing group related to the clock CK")
+
+    def test_clock_to_q_from_data_fails(self):
+        self.edit(self.lib, '        related_pin : "CK";\n        timing_sense : non_unate;',
+                  '        related_pin : "D";\n        timing_sense : non_unate;')
+        self.fails("pin (Q) > timing ()", "related_pin D of a rising_edge arc is not the clock CK")
+
+    def test_flop_in_one_corner_only_fails(self):
+        second = self.case / "ss.lib"
+        text = self.lib.read_text().replace("tt_025C_0v50", "ss_n40C_0v50")
+        second.write_text(re.sub(r"\n    ff \(IQ, IQN\) \{.*?\n    \}", "", text, count=1, flags=re.S)
+                          .replace("clock : true;", "clock : false;"))
+        result = self.generate(self.lib, second)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("ss.lib: library (case_ss_n40C_0v50) > cell (alrow__dfxtp_1) > pin (CK) > timing ()",
+                      result.stderr)
+
+    def test_flop_with_another_data_pin_in_one_corner_fails(self):
+        second = self.case / "ss.lib"
+        second.write_text(self.lib.read_text().replace("tt_025C_0v50", "ss_n40C_0v50")
+                          .replace('next_state : "D";', 'next_state : "!D";'))
+        result = self.generate(self.lib, second)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("ss.lib: cell (alrow__dfxtp_1) has an ff (IQ, IQN) group clocked on CK with next_state !D, "
+                      "and", result.stderr)
+        self.assertIn("case.lib has an ff (IQ, IQN) group clocked on CK with next_state D", result.stderr)
+
+    def test_missing_q_energy_table_fails(self):
+        self.cut(r"\n        fall_power \(energy_2\) \{.*?\n        \}")
+        self.fails("pin (Q) > internal_power ()", "no fall_power group")
+
+
 class CellsWithoutLiberty(Case):
     def add_cell(self, cell, width="0.460"):
         folder = self.case / "cells" / cell
@@ -213,6 +408,8 @@ class CellsWithoutLiberty(Case):
         self.generate()
         rows = table((self.out / "index.rst").read_text(), "Cells")
         self.assertEqual([r[:3] for r in rows], [["cell", "function", "width (sites)"],
+                                                 ["alrow__dfxtp_1", "D flip-flop, Q takes D on the rising edge of CK",
+                                                  "8"],
                                                  ["alrow__fill_1", "filler, no logic", "1"],
                                                  ["alrow__inv_1", "Y = !A", "3"],
                                                  ["alrow__nand2_1", "Y = !(A & B)", "5"]])
@@ -364,6 +561,10 @@ class Points(unittest.TestCase):
         expected = [(0.5, 1.0), (15.0, 4.0), (500.0, 16.0)]
         self.assertEqual(datasheet.points(slews, loads, 1.0), expected)
         self.assertEqual(datasheet.points(slews[::-1], loads[::-1], 1.0), expected)
+
+    def test_spread_in_either_order(self):
+        self.assertEqual(datasheet.spread([10.0, 100.0, 1000.0, 30.0]), [10.0, 100.0, 1000.0])
+        self.assertEqual(datasheet.spread([1000.0, 30.0, 100.0, 10.0]), [10.0, 100.0, 1000.0])
 
     def test_loads_in_pF(self):
         self.assertEqual(datasheet.points([1.0, 10.0, 100.0], [0.001, 0.004, 0.016], 1000.0),

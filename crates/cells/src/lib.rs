@@ -12,7 +12,7 @@ pub mod timing;
 
 use geometry::Cell;
 use sky130::KitRules;
-pub use timing::{Arc, Output, Sense, Timing};
+pub use timing::{Arc, Flop, Output, Sense, Timing};
 pub use template::{RuleError, Template, ALROW12, SITE};
 
 /// Library prefix of every cell name.
@@ -47,6 +47,7 @@ const INV: Timing = Timing {
             side_states: &[&[]],
         }],
     }],
+    flop: None,
 };
 
 const NAND2: Timing = Timing {
@@ -67,6 +68,7 @@ const NAND2: Timing = Timing {
             },
         ],
     }],
+    flop: None,
 };
 
 const TIEHI: Timing = Timing {
@@ -76,6 +78,7 @@ const TIEHI: Timing = Timing {
         function: "1",
         arcs: &[],
     }],
+    flop: None,
 };
 
 const TIELO: Timing = Timing {
@@ -85,6 +88,22 @@ const TIELO: Timing = Timing {
         function: "0",
         arcs: &[],
     }],
+    flop: None,
+};
+
+const DFXTP: Timing = Timing {
+    inputs: &["CK", "D"],
+    outputs: &[Output {
+        name: "Q",
+        function: "IQ",
+        arcs: &[],
+    }],
+    flop: Some(Flop {
+        clocked_on: "CK",
+        next_state: "D",
+        state: ("IQ", "IQN"),
+        settled_nodes: &["n2", "n3"],
+    }),
 };
 
 /// Every cell of the library, in library order.
@@ -109,11 +128,10 @@ pub const CELLS: [CellDef; 8] = [
         draw: |name, kit, t| tie::tie(name, tie::Tie::Low, tie::TIE_1, kit, t),
         timing: Some(TIELO),
     },
-    // no timing view until its sequential characterisation
     CellDef {
         name: "alrow__dfxtp_1",
         draw: |name, kit, t| dfxtp::dfxtp(name, &dfxtp::DFXTP_1, kit, t),
-        timing: None,
+        timing: Some(DFXTP),
     },
     CellDef {
         name: "alrow__tap_1",

@@ -33,9 +33,24 @@ pub struct Output {
     pub arcs: &'static [Arc],
 }
 
-/// The pins and arcs of a cell with a timing view.
+/// An edge-triggered storage element, as a Liberty `ff` group: the output
+/// takes `next_state` at the rising edge of `clocked_on`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Flop {
+    pub clocked_on: &'static str,
+    pub next_state: &'static str,
+    /// Internal state names of the `ff` group, such as ("IQ", "IQN").
+    pub state: (&'static str, &'static str),
+    /// Internal nodes that must sit near a rail when a capture is judged,
+    /// as named in the extracted netlist.
+    pub settled_nodes: &'static [&'static str],
+}
+
+/// The pins and arcs of a cell with a timing view. A flop's outputs carry
+/// no combinational arcs; their function names the flop's state.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Timing {
     pub inputs: &'static [&'static str],
     pub outputs: &'static [Output],
+    pub flop: Option<Flop>,
 }

@@ -2,9 +2,11 @@
 //! specify lines written from it.
 
 pub mod corner;
+pub mod flop;
 pub mod library;
 pub mod liberty;
 pub mod measure;
+pub mod search;
 pub mod session;
 pub mod skew;
 pub mod specify;
@@ -162,7 +164,11 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
                 let t0 = Instant::now();
                 let netlist = opts.extracted.join(format!("{}.spice", spec.name));
                 let dir = opts.out.join("char").join(spec.name).join(corner.name);
-                let r = measure::characterise(&opts.simulator, spec, corner, &netlist, &opts.models, &dir, &corner::LOADS, true);
+                let r = if spec.flop.is_some() {
+                    flop::characterise(&opts.simulator, spec, corner, &netlist, &opts.models, &dir, &corner::LOADS)
+                } else {
+                    measure::characterise(&opts.simulator, spec, corner, &netlist, &opts.models, &dir, &corner::LOADS, true)
+                };
                 println!(
                     "char {} {}: {} in {:.1} s",
                     spec.name,
@@ -224,7 +230,7 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
         let source = opts.sources.join(r.cell).join(format!("{}.v", r.cell));
         let model = std::fs::read_to_string(&source).map_err(|e| CharError::Io(source.clone(), e))?;
         // a cell with no arc keeps its model as written
-        let filled = if r.arcs.is_empty() {
+        let filled = if r.arcs.is_empty() && r.flop.is_none() {
             model
         } else {
             specify::fill(&model, r).map_err(CharError::Model)?

@@ -1,6 +1,6 @@
 use std::sync::OnceLock;
 
-pub use ::cells::{Arc, Output, Sense};
+pub use ::cells::{Arc, Flop, Output, Sense};
 
 /// A cell with a timing view, as the characteriser reads it from the
 /// library's table of cells.
@@ -9,6 +9,7 @@ pub struct CellSpec {
     pub name: &'static str,
     pub inputs: &'static [&'static str],
     pub outputs: &'static [Output],
+    pub flop: Option<Flop>,
 }
 
 pub const POWER: [&str; 2] = ["VPWR", "VPB"];
@@ -25,6 +26,7 @@ pub fn cells() -> &'static [CellSpec] {
                     name: c.name,
                     inputs: t.inputs,
                     outputs: t.outputs,
+                    flop: t.flop.clone(),
                 })
             })
             .collect()
@@ -74,6 +76,7 @@ mod tests {
             name: "two",
             inputs: &["A", "B"],
             outputs: &[],
+            flop: None,
         };
         let states: Vec<String> = spec.states().iter().map(|s| when(s)).collect();
         assert_eq!(states, ["!A&!B", "A&!B", "!A&B", "A&B"]);

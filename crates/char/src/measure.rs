@@ -58,24 +58,26 @@ pub struct Characterised {
     pub corner: Corner,
     pub arcs: Vec<ArcTables>,
     pub capacitance: Vec<PinCapacitance>,
-    /// (Liberty `when`, leakage in pW) for every input state.
+    /// (Liberty `when`, leakage in pW) for every input state, and for a
+    /// flop every stored state too.
     pub leakage: Vec<(String, f64)>,
+    pub flop: Option<crate::flop::FlopTables>,
 }
 
 /// Where the measurement stands, for error messages.
 #[derive(Debug, Clone)]
-struct Place<'a> {
-    cell: &'a str,
-    corner: &'a str,
+pub(crate) struct Place<'a> {
+    pub cell: &'a str,
+    pub corner: &'a str,
 }
 
 impl Place<'_> {
-    fn point(&self, what: &str) -> String {
+    pub(crate) fn point(&self, what: &str) -> String {
         format!("cell {} corner {} {}", self.cell, self.corner, what)
     }
 }
 
-fn node(pin: &str) -> String {
+pub(crate) fn node(pin: &str) -> String {
     pin.to_ascii_lowercase()
 }
 
@@ -92,20 +94,21 @@ pub fn ports(netlist: &str, cell: &str) -> Option<Vec<String>> {
     })
 }
 
-pub fn deck(spec: &CellSpec, corner: &Corner, netlist: &Path, models: &Path, ports: &[String]) -> String {
+/// The first lines of every deck: title, kit models, netlist, options and
+/// temperature.
+pub(crate) fn deck_head(title: &str, corner: &Corner, netlist: &Path, models: &Path) -> String {
     let mut d = String::new();
-    d += &format!("* {} at {}\n", spec.name, corner.name);
+    d += &format!("* {title}\n");
     d += &format!(".lib \"{}\" {}\n", models.display(), corner.section);
     d += &format!(".include \"{}\"\n", netlist.display());
     d += &format!(".option {OPTIONS}\n");
     d += &format!(".temp {}\n", corner.temp);
-    d += &format!(".param vdd={} tslew=1n cload=1f\n", corner.vdd);
-    for pin in spec.inputs {
-        let n = node(pin);
-        d += &format!(".param {n}_from=0 {n}_to=0\n");
-        // Straight ramp whose 20-80% time is tslew, starting after a third of it.
-        d += &format!("v_{n} {n} 0 pwl(0 {{{n}_from}} {{tslew/3}} {{{n}_from}} {{tslew/3+tslew/0.6}} {{{n}_to}})\n");
-    }
+    d
+}
+
+/// The supplies, the cell wired by its port order, and a load on each output.
+pub(crate) fn deck_cell(spec: &CellSpec, ports: &[String]) -> String {
+    let mut d = String::new();
     d += "vpwr vpwr 0 {vdd}\n";
     d += "vgnd vgnd 0 0\n";
     let wired: Vec<String> = ports
@@ -128,6 +131,18 @@ pub fn deck(spec: &CellSpec, corner: &Corner, netlist: &Path, models: &Path, por
     d
 }
 
+pub fn deck(spec: &CellSpec, corner: &Corner, netlist: &Path, models: &Path, ports: &[String]) -> String {
+    let mut d = deck_head(&format!("{} at {}", spec.name, corner.name), corner, netlist, models);
+    d += &format!(".param vdd={} tslew=1n cload=1f\n", corner.vdd);
+    for pin in spec.inputs {
+        let n = node(pin);
+        d += &format!(".param {n}_from=0 {n}_to=0\n");
+        // Straight ramp whose 20-80% time is tslew, starting after a third of it.
+        d += &format!("v_{n} {n} 0 pwl(0 {{{n}_from}} {{tslew/3}} {{{n}_from}} {{tslew/3+tslew/0.6}} {{{n}_to}})\n");
+    }
+    d + &deck_cell(spec, ports)
+}
+
 fn parse_values(line: &str, count: usize, place: &str) -> Result<Vec<f64>, CharError> {
     let words: Vec<&str> = line.split_whitespace().skip(1).collect();
     let values: Result<Vec<f64>, _> = words.iter().map(|w| w.parse::<f64>()).collect();
@@ -138,6 +153,45 @@ fn parse_values(line: &str, count: usize, place: &str) -> Result<Vec<f64>, CharE
             line: line.to_string(),
         }),
     }
+}
+
+/// Reads the port order of a cell's extracted netlist, checks that every pin
+/// is a port, makes the run folder and returns the port order with the
+/// whole paths of the netlist and the models, as ngspice runs elsewhere.
+pub(crate) fn checked_netlist(
+    spec: &CellSpec,
+    place: &Place,
+    netlist: &Path,
+    models: &Path,
+    dir: &Path,
+) -> Result<(Vec<String>, std::path::PathBuf, std::path::PathBuf), CharError> {
+    let text = std::fs::read_to_string(netlist).map_err(|e| CharError::Netlist {
+        place: place.point("netlist"),
+        why: format!("{}: {e}", netlist.display()),
+    })?;
+    if text.trim().is_empty() {
+        return Err(CharError::Netlist {
+            place: place.point("netlist"),
+            why: format!("{} is empty", netlist.display()),
+        });
+    }
+    let ports = ports(&text, spec.name).ok_or_else(|| CharError::Netlist {
+        place: place.point("netlist"),
+        why: format!("{} has no .subckt {}", netlist.display(), spec.name),
+    })?;
+    for pin in spec.inputs.iter().chain(spec.outputs.iter().map(|o| &o.name)) {
+        if !ports.iter().any(|p| p == pin) {
+            return Err(CharError::Netlist {
+                place: place.point("netlist"),
+                why: format!("no port {pin}"),
+            });
+        }
+    }
+    std::fs::create_dir_all(dir).map_err(|e| CharError::Io(dir.into(), e))?;
+    // ngspice runs in its own folder, so it is given whole paths
+    let netlist = netlist.canonicalize().map_err(|e| CharError::Io(netlist.into(), e))?;
+    let models = models.canonicalize().map_err(|e| CharError::Io(models.into(), e))?;
+    Ok((ports, netlist, models))
 }
 
 /// One characterisation session of one cell at one corner.
@@ -164,32 +218,7 @@ impl<'a> Bench<'a> {
             cell: spec.name,
             corner: corner.name,
         };
-        let text = std::fs::read_to_string(netlist).map_err(|e| CharError::Netlist {
-            place: place.point("netlist"),
-            why: format!("{}: {e}", netlist.display()),
-        })?;
-        if text.trim().is_empty() {
-            return Err(CharError::Netlist {
-                place: place.point("netlist"),
-                why: format!("{} is empty", netlist.display()),
-            });
-        }
-        let ports = ports(&text, spec.name).ok_or_else(|| CharError::Netlist {
-            place: place.point("netlist"),
-            why: format!("{} has no .subckt {}", netlist.display(), spec.name),
-        })?;
-        for pin in spec.inputs.iter().chain(spec.outputs.iter().map(|o| &o.name)) {
-            if !ports.iter().any(|p| p == pin) {
-                return Err(CharError::Netlist {
-                    place: place.point("netlist"),
-                    why: format!("no port {pin}"),
-                });
-            }
-        }
-        std::fs::create_dir_all(dir).map_err(|e| CharError::Io(dir.into(), e))?;
-        // ngspice runs in its own folder, so it is given whole paths
-        let netlist = netlist.canonicalize().map_err(|e| CharError::Io(netlist.into(), e))?;
-        let models = models.canonicalize().map_err(|e| CharError::Io(models.into(), e))?;
+        let (ports, netlist, models) = checked_netlist(spec, &place, netlist, models, dir)?;
         let session = Session::start(simulator, dir, &deck(spec, corner, &netlist, &models, &ports)).map_err(|e| {
             CharError::Run {
                 place: place.point("loading the deck"),
@@ -526,6 +555,7 @@ pub fn characterise(
         arcs,
         capacitance,
         leakage,
+        flop: None,
     })
 }
 

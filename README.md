@@ -17,7 +17,7 @@ alrow is a near-threshold standard-cell library for the SKY130 process, built to
 
 The cells, each with its function, width and a datasheet page generated from its views, are listed in doc/cells/index.rst. A cell is named in two places: the table of cells in crates/cells/src/lib.rs, which `alrow draw`, `alrow char` and `alrow list` read, and the [library] list of signoff/alrow.toml.
 
-Every cell has GDS, a Magic .mag, LEF, a CDL schematic and a Verilog model. The combinational and tie cells also have Liberty at tt_025C_0v50, ss_n40C_0v50 and ff_085C_0v50 (lib/), characterised by `alrow char` on the netlists that `signoff extract` writes. The flip-flop alrow__dfxtp_1 has no Liberty yet; its sequential characterisation is listed on signoff/pending, and its schematic study (benches/flop, doc/studies/dfxtp_1.rst) stands in for its timing until then.
+Every cell has GDS, a Magic .mag, LEF, a CDL schematic and a Verilog model. The combinational, tie and flop cells also have Liberty at tt_025C_0v50, ss_n40C_0v50 and ff_085C_0v50 (lib/), characterised by `alrow char` on the netlists that `signoff extract` writes. The flop's Liberty holds CK to Q, setup, hold and pulse-width tables, its pins' energy and the leakage of every state (doc/datasheet.rst, Flop timing).
 
 Row cells have no taps of their own. OpenROAD's tapcell places alrow__tap_1 with `-distance 14.54`, which keeps every diffusion within the 15 um of the latch-up rules. The template is described in doc/template.rst, the library and its cells in doc/datasheet.rst, the sizing studies in doc/studies, the project's record of the plan's design review in doc/design_review.rst and the CI step times in doc/ci_budget.rst. Everything that is not built or not met yet is listed, with its reason, in signoff/pending.
 
