@@ -154,7 +154,12 @@ pub fn run(opts: &Options) -> Result<Vec<Characterised>, CharError> {
         .enumerate()
         .map(|(k, (s, c))| (k, s, c))
         .collect();
-    let queue = Mutex::new(jobs.iter().cloned().collect::<VecDeque<_>>());
+    // A flop job takes ten times a combinational cell's, so the flops start
+    // first and the short jobs fill the other workers; the results keep
+    // their listed order.
+    let mut order = jobs.clone();
+    order.sort_by_key(|(k, spec, _)| (spec.flop.is_none(), *k));
+    let queue = Mutex::new(order.into_iter().collect::<VecDeque<_>>());
     let results: Mutex<Vec<(usize, Result<Characterised, CharError>)>> = Mutex::new(Vec::new());
     let started = Instant::now();
     std::thread::scope(|scope| {
