@@ -188,21 +188,24 @@ fn an_empty_kit_folder_changes_nothing() {
     assert!(text.contains("no kit models") && text.contains("PDK_ROOT"), "{text}");
 }
 
-/// A netlist cut off in the middle of a line, as a failed extraction can leave
-/// it. ngspice itself rejects it, and the jobs after the failed one are not
+/// Netlists cut off in the middle of a line, as a failed extraction can leave
+/// them. ngspice itself rejects them. The flop's is cut too, because its
+/// jobs start first and take minutes; the jobs after the failed one are not
 /// started, so the test takes one model load.
 #[test]
 fn a_truncated_netlist_changes_nothing() {
     let out = scratch("truncated");
     extracted(&out);
-    let netlist = out.join("extracted/alrow__inv_1.spice");
-    let text = std::fs::read(&netlist).unwrap();
-    std::fs::write(&netlist, &text[..text.len() / 2]).unwrap();
+    for cell in ["alrow__inv_1", "alrow__dfxtp_1"] {
+        let netlist = out.join(format!("extracted/{cell}.spice"));
+        let text = std::fs::read(&netlist).unwrap();
+        std::fs::write(&netlist, &text[..text.len() / 2]).unwrap();
+    }
     let mut opts = options(&out, "ngspice".into(), "tt_025C_0v50");
     opts.cells = char::library::names().iter().map(|c| c.to_string()).collect();
     opts.corners = char::corner::liberty().iter().map(|c| c.to_string()).collect();
     let text = fails(&out, &opts);
-    assert!(text.contains("ngspice") && text.contains("alrow__inv_1") && text.contains("tt_025C_0v50"), "{text}");
+    assert!(text.contains("ngspice") && text.contains("alrow__dfxtp_1") && text.contains("tt_025C_0v50"), "{text}");
 }
 
 /// A run of one cell at one corner writes to a folder of its own and keeps
