@@ -183,11 +183,8 @@ fn characterise(cell_names: &[String], corners: &[String], jobs: usize, out: &Pa
     } else {
         cell_names.to_vec()
     };
-    let corners: Vec<String> = if corners.is_empty() {
-        char::corner::liberty().iter().map(|s| s.to_string()).collect()
-    } else {
-        corners.to_vec()
-    };
+    // clap gives the Liberty corners when none is named
+    let corners = corners.to_vec();
     let mut areas = Vec::new();
     for name in &cell_names {
         let cell = cells::draw(name, &kit, &template)?;

@@ -102,7 +102,7 @@ const DFXTP: Timing = Timing {
         clocked_on: "CK",
         next_state: "D",
         state: ("IQ", "IQN"),
-        settled_nodes: &["n2", "n3"],
+        settled_nodes: ("n2", "n3"),
     }),
 };
 

@@ -41,9 +41,10 @@ pub struct Flop {
     pub next_state: &'static str,
     /// Internal state names of the `ff` group, such as ("IQ", "IQN").
     pub state: (&'static str, &'static str),
-    /// Internal nodes that must sit near a rail when a capture is judged,
-    /// as named in the extracted netlist.
-    pub settled_nodes: &'static [&'static str],
+    /// Internal nodes, as named in the extracted netlist, that must sit
+    /// near a rail at the end of CK high when a capture is judged: the first
+    /// at the captured value, the second at its inverse.
+    pub settled_nodes: (&'static str, &'static str),
 }
 
 /// The pins and arcs of a cell with a timing view. A flop's outputs carry

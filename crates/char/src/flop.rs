@@ -102,7 +102,7 @@ struct Outcome {
     /// Q before the measured edge and Q, n2, n3 at the end of CK high (V).
     q_before: f64,
     q_end: f64,
-    nodes_end: Vec<f64>,
+    nodes_end: (f64, f64),
     /// Q at the end of the low phase after the measured pulse (V).
     q_after: f64,
     /// Supply charge over CK high and over the following CK low.
@@ -312,10 +312,9 @@ impl<'a> FlopBench<'a> {
         c += &format!("meas tran qend find v({q}) at={}\n", ns(line.fall));
         c += &format!("meas tran qafter find v({q}) at={}\n", ns(line.stop));
         let mut keys = vec!["qmid", "qlow", "qhigh", "qbefore", "qend", "qafter"];
-        let mut node_keys = Vec::new();
-        for (k, n) in self.flop.settled_nodes.iter().enumerate() {
-            c += &format!("meas tran node{k} find v(xdut.{n}) at={}\n", ns(line.fall));
-            node_keys.push(format!("node{k}"));
+        let (follows, inverse) = self.flop.settled_nodes;
+        for (key, n) in [("node0", follows), ("node1", inverse)] {
+            c += &format!("meas tran {key} find v(xdut.{n}) at={}\n", ns(line.fall));
         }
         let window = |from: f64, to: f64| format!("from={} to={}", ns(from), ns(to));
         c += &format!("meas tran suphigh integ i(vpwr) {}\n", window(after, line.fall));
@@ -324,8 +323,8 @@ impl<'a> FlopBench<'a> {
         c += &format!("meas tran ckfall integ i(v_{ck}) {}\n", window(line.fall, line.stop));
         c += &format!("meas tran dmove integ i(v_{d}) {}\n", window(line.data_window.0, line.data_window.1));
         c += &format!("meas tran supdata integ i(vpwr) {}\n", window(line.data_window.0, line.data_window.1));
-        keys.extend(["suphigh", "suplow", "ckrise", "ckfall", "dmove", "supdata"]);
-        let all: Vec<&str> = keys.iter().copied().chain(node_keys.iter().map(|s| s.as_str())).collect();
+        keys.extend(["suphigh", "suplow", "ckrise", "ckfall", "dmove", "supdata", "node0", "node1"]);
+        let all = keys;
         c += &format!("echo ALROW flop {}", all.iter().map(|k| format!("{k}=$&{k}")).collect::<Vec<_>>().join(" "));
         let lines = self.session.run(&c).map_err(|e| CharError::Run {
             place: place.clone(),
@@ -348,7 +347,7 @@ impl<'a> FlopBench<'a> {
             clock_fall: x[9].abs() * 1e15,
             data_move: x[10].abs() * 1e15,
             supply_data: -x[11] * 1e15,
-            nodes_end: x[12..].to_vec(),
+            nodes_end: (x[12], x[13]),
             high_span: line.fall - after,
             low_span: line.stop - line.fall,
             data_span: line.data_window.1 - line.data_window.0,
@@ -377,9 +376,8 @@ impl<'a> FlopBench<'a> {
         }
         // n2 follows the captured value through CK high and n3 is its inverse
         near(out.q_end, target)
-            && out.nodes_end.len() == 2
-            && near(out.nodes_end[0], target)
-            && near(out.nodes_end[1], !target)
+            && near(out.nodes_end.0, target)
+            && near(out.nodes_end.1, !target)
     }
 
     /// The preparing capture must have stored its value, or nothing after
@@ -891,7 +889,7 @@ mod tests {
             clocked_on: "CK",
             next_state: "D",
             state: ("IQ", "IQN"),
-            settled_nodes: &[],
+            settled_nodes: ("n2", "n3"),
         };
         assert_eq!(state_when(&flop, true, false, true), "CK&!D&IQ");
         assert_eq!(state_when(&flop, false, true, false), "!CK&D&!IQ");
