@@ -466,3 +466,22 @@ findings, the fixes and the runs that cover them:
      - low
      - Both comments were rewritten with the schematic.
      - Read in cells/alrow__dfxtp_1/alrow__dfxtp_1.cdl.
+
+Found in the Liberty
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - At ss the flop's CK to Q at CK slew 25 ns was up to 8% long,
+       because D led the edge only just past its setup.
+     - low
+     - D's lead doubles until CK to Q moves by less than 1%.
+     - tests/test_flop_clock_to_q.py

@@ -19,11 +19,11 @@ module alrow__dfxtp_1 (
   specify
     // written by alrow char from alrow__tt_025C_0v50.lib at CK slew 15 ns and load 4 fF, and for setup and hold at D slew 15 ns and CK slew 15 ns
     // a negative limit stands as in the Liberty; without negative timing checks a simulator takes it as 0
-    (posedge CK => (Q +: D)) = (134.623, 196.273);
-    $setuphold(posedge CK, posedge D, 216.207, 4.600);
-    $setuphold(posedge CK, negedge D, 273.127, -94.150);
-    $width(posedge CK, 58.709);
-    $width(negedge CK, 224.314);
+    (posedge CK => (Q +: D)) = (134.603, 196.233);
+    $setuphold(posedge CK, posedge D, 216.163, 4.599);
+    $setuphold(posedge CK, negedge D, 273.071, -94.131);
+    $width(posedge CK, 58.697);
+    $width(negedge CK, 224.269);
   endspecify
 
 endmodule

@@ -55,6 +55,11 @@ pub const RAIL_SHARE: f64 = 0.1;
 /// Settle time after an edge, in nominal CK to Q delays.
 const SETTLE_DELAYS: f64 = 4.0;
 const MAX_DOUBLINGS: usize = 12;
+/// D's lead over a measured edge is doubled until CK to Q moves by less than
+/// this share, well under the 5% to which the Liberty must re-simulate.
+const LEAD_TOLERANCE: f64 = 0.01;
+/// Every D lead must be at least this many times the setup of its slews.
+const LEAD_OVER_SETUP: f64 = 2.0;
 /// Least time a leakage state is held before its current is read, ns.
 const LEAKAGE_SETTLE: f64 = 1e9;
 /// Index positions of the corner's slew grid used for the constraint tables.
@@ -191,6 +196,8 @@ pub struct FlopBench<'a> {
     place: Place<'a>,
     /// The least settle time that the nominal capture needed (ns).
     settle: f64,
+    /// D's lead over the measured edge, before the ramps (ns).
+    lead: f64,
 }
 
 fn volts(level: bool, vdd: f64) -> f64 {
@@ -268,11 +275,18 @@ impl<'a> FlopBench<'a> {
             session,
             place,
             settle: 200.0 * corner.slews[0],
+            lead: 0.0,
         })
     }
 
     fn fast(&self) -> f64 {
         self.corner.slews[0]
+    }
+
+    /// D's lead over a measured edge with D settled, 50% to 50%: both ramps
+    /// on top of the lead found, and never less than half a settle time.
+    fn lead(&self, clock_slew: f64, data_slew: f64, settle: f64) -> f64 {
+        (self.lead + ramp(clock_slew) + ramp(data_slew)).max(settle / 2.0)
     }
 
     /// Runs one transient and reads what it measured.
@@ -397,7 +411,8 @@ impl<'a> FlopBench<'a> {
     }
 
     /// A capture with D settled long before the edge, run longer until Q
-    /// has crossed and settled.
+    /// has crossed and settled. The settle time also lengthens D's lead, so
+    /// that a capture that D reached too late still comes to an end.
     fn settled_capture(&mut self, stored: bool, value: bool, slew: f64, load: f64) -> Result<(Run, Outcome), CharError> {
         let what = format!(
             "CK to Q, capturing {} over {}, CK slew {slew} ns load {load} fF",
@@ -412,7 +427,7 @@ impl<'a> FlopBench<'a> {
                 clock_slew: slew,
                 data_slew: self.fast(),
                 load,
-                setup: None,
+                setup: Some(self.lead(slew, self.fast(), settle)),
                 hold: None,
                 high: None,
                 low: None,
@@ -435,6 +450,27 @@ impl<'a> FlopBench<'a> {
             place: self.place.point(&what),
             line: format!("Q never settled within {MAX_DOUBLINGS} doublings"),
         })
+    }
+
+    /// Finds the lead of D over the measured edge from the captures at the
+    /// smallest CK slew and `load`.
+    fn find_lead(&mut self, load: f64) -> Result<(), CharError> {
+        let slew = self.fast();
+        for value in [true, false] {
+            let place = self.place.point(&format!("D's lead before capturing {}", value as u8));
+            let lead = converged_lead(&place, &mut |least: f64| {
+                let kept = self.lead;
+                self.lead = self.lead.max(least);
+                let captured = self.settled_capture(!value, value, slew, load);
+                self.lead = kept;
+                let (run, out) = captured?;
+                let used = run.setup.expect("a settled capture leads") - 2.0 * ramp(slew);
+                Ok((used, out.q_mid.expect("settled") - out.edge))
+            })?;
+            println!("{place}: {lead:.1} ns");
+            self.lead = self.lead.max(lead);
+        }
+        Ok(())
     }
 
     /// Leakage in pW with CK at `clock`, D at `data` and `stored` in the flop,
@@ -509,6 +545,43 @@ fn state_when(flop: &Flop, clock: bool, data: bool, stored: bool) -> String {
     )
 }
 
+/// Doubles D's lead over the measured edge until CK to Q moves by less
+/// than LEAD_TOLERANCE, and returns the longer lead of the last pair.
+/// `capture` runs a settled capture with a lead of at least the one given
+/// and returns the lead it used and its CK to Q delay.
+fn converged_lead(place: &str, capture: &mut dyn FnMut(f64) -> Result<(f64, f64), CharError>) -> Result<f64, CharError> {
+    let (mut lead, mut delay) = capture(0.0)?;
+    for _ in 0..MAX_DOUBLINGS {
+        let (longer_lead, longer) = capture(2.0 * lead)?;
+        if (longer - delay).abs() <= LEAD_TOLERANCE * longer {
+            return Ok(longer_lead);
+        }
+        (lead, delay) = (longer_lead, longer);
+    }
+    Err(CharError::Lead {
+        place: place.to_string(),
+        why: format!("CK to Q still moved by more than {LEAD_TOLERANCE} of itself at a lead of {lead} ns"),
+    })
+}
+
+/// Every lead that D was given, `lead(data slew, clock slew)`, against
+/// LEAD_OVER_SETUP times the greater setup at the same slews.
+fn check_leads(place: &Place, lead: &dyn Fn(f64, f64) -> f64, rise: &Table, fall: &Table) -> Result<(), CharError> {
+    for (i, &data_slew) in rise.slews.iter().enumerate() {
+        for (j, &clock_slew) in rise.loads.iter().enumerate() {
+            let setup = rise.at(i, j).max(fall.at(i, j));
+            let given = lead(data_slew, clock_slew);
+            if given < LEAD_OVER_SETUP * setup {
+                return Err(CharError::Lead {
+                    place: place.point(&format!("D's lead at D slew {data_slew} ns, CK slew {clock_slew} ns")),
+                    why: format!("D led the edge by {given:.1} ns, less than {LEAD_OVER_SETUP} times its setup of {setup:.1} ns"),
+                });
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Characterises a flop at one corner.
 pub fn characterise(
     simulator: &Path,
@@ -526,6 +599,7 @@ pub fn characterise(
     let mid_load = loads[loads.len() / 2];
 
     // CK to Q from both stored states, and the same edges with Q held
+    bench.find_lead(loads[0])?;
     let mut grids = [Vec::new(), Vec::new()];
     let mut held = [Vec::new(), Vec::new()];
     for &slew in &slews {
@@ -708,7 +782,12 @@ pub fn characterise(
                         clock_slew,
                         data_slew,
                         load: mid_load,
-                        setup: (kind == "setup").then_some(offset),
+                        // a hold run's first move leads by the settled lead and by its own offset
+                        setup: Some(if kind == "setup" {
+                            offset
+                        } else {
+                            bench.lead(clock_slew, data_slew, settle) + (-offset).max(0.0)
+                        }),
                         hold: (kind == "hold").then_some(offset),
                         high: None,
                         low: None,
@@ -732,6 +811,9 @@ pub fn characterise(
     // a hold is named by the D edge after CK, which moves away from the captured value
     let hold_rise = constraint(&mut bench, "hold", false)?;
     let hold_fall = constraint(&mut bench, "hold", true)?;
+
+    // every lead given to D above against the setup of its slews
+    check_leads(&bench.place, &|data_slew, clock_slew| bench.lead(clock_slew, data_slew, 0.0), &setup_rise, &setup_fall)?;
 
     // least CK high and low time at the smallest CK slew, the worse of both captures
     let fast = bench.fast();
@@ -758,7 +840,8 @@ pub fn characterise(
                     clock_slew: fast,
                     data_slew: fast,
                     load: mid_load,
-                    setup: None,
+                    // a short low pulse has D move in the preparing high phase instead
+                    setup: high.then(|| bench.lead(fast, fast, settle)),
                     hold: None,
                     high: high.then_some(width),
                     low: (!high).then_some(width),
@@ -881,6 +964,67 @@ mod tests {
         assert!(r.timeline(0.5).is_ok());
         r.data_slew = 200.0;
         assert!(r.timeline(0.5).is_err());
+    }
+
+    /// A capture whose lead is at least 10 ns and whose delay follows `delays`
+    /// over the leads 10, 20, 40 and so on, staying at the last value.
+    fn capture(delays: &'static [f64]) -> impl FnMut(f64) -> Result<(f64, f64), CharError> {
+        move |least: f64| {
+            let lead = least.max(10.0);
+            let step = ((lead / 10.0).log2().round() as usize).min(delays.len() - 1);
+            Ok((lead, delays[step]))
+        }
+    }
+
+    #[test]
+    fn lead_doubles_until_the_delay_stays() {
+        // 1% of 100 ns is the limit: 1.01 ns moves on, 0.99 ns stops, in either sense
+        assert_eq!(converged_lead("here", &mut capture(&[150.0, 101.01, 100.0])).unwrap(), 80.0);
+        assert_eq!(converged_lead("here", &mut capture(&[150.0, 100.99, 100.0])).unwrap(), 40.0);
+        assert_eq!(converged_lead("here", &mut capture(&[50.0, 98.99, 100.0])).unwrap(), 80.0);
+        assert_eq!(converged_lead("here", &mut capture(&[50.0, 99.01, 100.0])).unwrap(), 40.0);
+    }
+
+    #[test]
+    fn a_lead_that_never_settles_or_a_failed_capture_fails() {
+        let mut growing = |least: f64| Ok((least.max(10.0), least.max(10.0)));
+        let err = converged_lead("cell x corner y here", &mut growing).unwrap_err();
+        assert!(matches!(err, CharError::Lead { .. }), "{err}");
+        assert!(err.to_string().contains("cell x corner y here"), "{err}");
+
+        let mut failing = |least: f64| {
+            if least > 15.0 {
+                Err(CharError::Measurement {
+                    place: "there".into(),
+                    line: "Q never settled".into(),
+                })
+            } else {
+                Ok((10.0, 150.0))
+            }
+        };
+        let err = converged_lead("here", &mut failing).unwrap_err();
+        assert!(err.to_string().contains("Q never settled"), "{err}");
+    }
+
+    #[test]
+    fn every_lead_is_held_to_twice_the_greater_setup() {
+        let place = Place {
+            cell: "x",
+            corner: "y",
+        };
+        let slews = vec![1.0, 100.0];
+        let small = Table::new(slews.clone(), slews.clone(), vec![vec![10.0, 10.0], vec![10.0, 10.0]]);
+        let large = Table::new(slews.clone(), slews.clone(), vec![vec![10.0, 10.0], vec![10.0, 30.0]]);
+        // the lead at D slew 100 ns and CK slew 100 ns is 60 ns, twice the greater setup
+        let lead = |data: f64, clock: f64| if data == 100.0 && clock == 100.0 { 60.0 } else { 20.0 };
+        for (rise, fall) in [(&small, &large), (&large, &small)] {
+            assert!(check_leads(&place, &lead, rise, fall).is_ok());
+            let shorter = |data: f64, clock: f64| lead(data, clock) * 0.999;
+            let err = check_leads(&place, &shorter, rise, fall).unwrap_err();
+            assert!(err.to_string().contains("cell x corner y"), "{err}");
+        }
+        let err = check_leads(&place, &|_, _| 59.9, &small, &large).unwrap_err();
+        assert!(err.to_string().contains("D slew 100 ns, CK slew 100 ns"), "{err}");
     }
 
     #[test]

@@ -36,6 +36,8 @@ pub enum CharError {
     Run { place: String, why: String },
     #[error("{place}: missing or garbled measurement: {line}")]
     Measurement { place: String, line: String },
+    #[error("{place}: {why}")]
+    Lead { place: String, why: String },
     #[error("{place}: the table does not grow with load")]
     NotGrowing { place: String },
     #[error("{0}")]
