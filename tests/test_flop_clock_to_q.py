@@ -3,13 +3,12 @@ import sys
 import unittest
 from pathlib import Path
 
-from test_flop_liberty import CELL, ROOT, netlist, ramp, scratch
+from test_flop_liberty import CELL, ROOT, CaseFolder, datasheet, flop_pins, netlist, ramp, scratch
 
 sys.path.insert(0, str(ROOT / "benches"))
 
 import bench  # noqa: E402
 from bench import BenchError  # noqa: E402
-from test_flop_liberty import datasheet  # noqa: E402
 
 DatasheetError = datasheet.DatasheetError
 
@@ -33,19 +32,7 @@ POINTS = {
 
 def read_timing(path, cell=CELL):
     """CK to Q tables (rise, fall) and the largest setup in the flop's Liberty, in ns and fF."""
-    library = datasheet.read_liberty(path)
-    units = datasheet.Units.of(library)
-    templates = {}
-    for template in library.children("lu_table_template"):
-        if len(template.args) == 1:
-            templates[template.args[0]] = template
-    found = [group for group in library.children("cell") if group.args == [cell]]
-    if len(found) != 1:
-        raise DatasheetError(f"{path}: {len(found)} cell groups named {cell}")
-    pins = {pin.args[0]: pin for pin in found[0].children("pin") if len(pin.args) == 1}
-    for name in ("D", "Q"):
-        if name not in pins:
-            found[0].fail(f"no pin {name}")
+    units, templates, _, pins = flop_pins(path, cell)
 
     timing = [t for t in pins["Q"].children("timing") if t.attributes.get("related_pin") == "CK"]
     if len(timing) != 1:
@@ -157,17 +144,8 @@ class ClockToQ(unittest.TestCase):
 CASE = Path(__file__).resolve().parent / "cases" / "char" / "flop_timing.lib"
 
 
-class Reading(unittest.TestCase):
-    def setUp(self):
-        self.folder = scratch()
-
-    def tearDown(self):
-        shutil.rmtree(self.folder, ignore_errors=True)
-
-    def read(self, text):
-        path = self.folder / "case.lib"
-        path.write_text(text)
-        return read_timing(path)
+class Reading(CaseFolder):
+    reader = staticmethod(read_timing)
 
     def test_case_reads(self):
         rise, fall, setup = read_timing(CASE)

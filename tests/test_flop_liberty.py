@@ -112,13 +112,8 @@ def pin_energy(power, kind, templates):
     return slews, values
 
 
-def read_flop(path, cell=CELL):
-    """CK energy per slew (ns, fJ), leakage per state (pW), CK capacitance, the least Q load (fF),
-    Q energy related to CK and D energy with CK low.
-
-    The datasheet's cell reader stops at sequential cells, so only its group
-    parser, units and index checks are used here.
-    """
+def flop_pins(path, cell=CELL):
+    """Units, templates, the cell group and its CK, D and Q pins by name."""
     library = datasheet.read_liberty(path)
     units = datasheet.Units.of(library)
     templates = templates_of(library)
@@ -130,6 +125,17 @@ def read_flop(path, cell=CELL):
     for name in ("CK", "D", "Q"):
         if name not in pins:
             group.fail(f"no pin {name}")
+    return units, templates, group, pins
+
+
+def read_flop(path, cell=CELL):
+    """CK energy per slew (ns, fJ), leakage per state (pW), CK capacitance, the least Q load (fF),
+    Q energy related to CK and D energy with CK low.
+
+    The datasheet's cell reader stops at sequential cells, so only its group
+    parser, units and index checks are used here.
+    """
+    units, templates, group, pins = flop_pins(path, cell)
     clock = pins["CK"]
 
     power = clock.child("internal_power")
@@ -527,7 +533,11 @@ def every_state(value):
     return {f"{clock}CK&{data}D&{stored}IQ": value for clock in ("", "!") for data in ("", "!") for stored in ("", "!")}
 
 
-class Reading(unittest.TestCase):
+class CaseFolder(unittest.TestCase):
+    """A scratch folder for Liberty cases, read by `reader`."""
+
+    reader = staticmethod(read_flop)
+
     def setUp(self):
         self.folder = scratch()
 
@@ -537,7 +547,10 @@ class Reading(unittest.TestCase):
     def read(self, text):
         path = self.folder / "case.lib"
         path.write_text(text)
-        return read_flop(path)
+        return self.reader(path)
+
+
+class Reading(CaseFolder):
 
     def test_case_reads(self):
         power = self.read(CASE)

@@ -16,6 +16,9 @@ library (flop_timing) {
     index_2 ("25, 750");
   }
   cell (alrow__dfxtp_1) {
+    pin (CK) {
+      direction : input;
+    }
     pin (D) {
       timing () {
         related_pin : "CK";
